@@ -1,0 +1,45 @@
+# baftrack build and checks
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON ?= python3
+LOGIC := build/logic
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic test signoff check channel clean
+
+all: logic
+
+logic: $(LOGIC)/sequencer.spice
+
+$(LOGIC)/cell_stubs.v: baftrack/logic_netlist.py
+	mkdir -p $(LOGIC)
+	$(PYTHON) -m baftrack.logic_netlist stubs $(CELL_SPICE) $@
+
+$(LOGIC)/sequencer.raw.spice: rtl/sequencer.sv rtl/sequencer.tcl $(LOGIC)/cell_stubs.v
+	LIBERTY=$(LIBERTY) BUILD=$(LOGIC) TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -c rtl/sequencer.tcl
+
+$(LOGIC)/sequencer.spice: $(LOGIC)/sequencer.raw.spice baftrack/logic_netlist.py
+	$(PYTHON) -m baftrack.logic_netlist finish $< $(LOGIC)/sequencer.json $(CELL_SPICE) $@ \
+		--top sequencer --ports "clk rst_n cross mode boost freeze valid" --supplies "vddd vss"
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+channel: all
+	signoff sim signoff/baftrack.toml channel_train --corner tt
+	$(PYTHON) -m baftrack.events build/signoff/baftrack.sim.channel_train/spec/channel_train/tt/run.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""baftrack channel tools."""

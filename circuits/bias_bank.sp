@@ -1,0 +1,82 @@
+* bias bank
+
+.subckt bias_bank iref mode ib_lna ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak iboost_trough ib_comp vdda vss
+
+* reference diode, 100 nA
+* ten 0.5/20 fingers: one unit is 10 nA, strong enough inversion to leave the cascode room
+* every nmos branch sits under a cascode, because a plain sg13_lv_nmos mirror runs
+* 47% high at 0.8 V of drain voltage
+xn_refb c_ref iref vss vss sg13_lv_nmos w=5u l=20u ng=10
+xn_reft iref cg c_ref vss sg13_lv_nmos w=200u l=2u ng=10
+
+* amplifier current, 30 nA always and 150 nA more in spike mode
+xn_lna0b c_lna0 iref vss vss sg13_lv_nmos w=1.5u l=20u ng=3
+xn_lna0t ib_lna cg c_lna0 vss sg13_lv_nmos w=60u l=2u ng=3
+xn_lna1b c_lna1 gbs vss vss sg13_lv_nmos w=7.5u l=20u ng=15
+xn_lna1t ib_lna cg c_lna1 vss sg13_lv_nmos w=300u l=2u ng=15
+
+* detector and comparator sinks
+xn_peakb c_peak iref vss vss sg13_lv_nmos w=5u l=20u ng=10
+xn_peakt ib_peak cg c_peak vss sg13_lv_nmos w=200u l=2u ng=10
+xn_troughb c_trough iref vss vss sg13_lv_nmos w=5u l=20u ng=10
+xn_trought ib_trough cg c_trough vss sg13_lv_nmos w=200u l=2u ng=10
+xn_boostb c_boost iref vss vss sg13_lv_nmos w=0.5u l=20u ng=1
+xn_boostt iboost_trough cg c_boost vss sg13_lv_nmos w=20u l=2u ng=1
+* 0.5/100: 3 nA
+xn_leakb c_leak iref vss vss sg13_lv_nmos w=0.5u l=100u ng=1
+xn_leakt ileak_trough cg c_leak vss sg13_lv_nmos w=6u l=2u ng=1
+
+* pmos reference, 20 nA
+xn_prefb c_pref iref vss vss sg13_lv_nmos w=1u l=20u ng=2
+xn_preft pref cg c_pref vss sg13_lv_nmos w=40u l=2u ng=2
+* two 1/4 fingers: one unit is 10 nA
+xp_ref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=2
+
+* detector and comparator sources
+xp_comp ib_comp pref vdda vdda sg13_lv_pmos w=10u l=4u ng=10
+xp_boost iboost_peak pref vdda vdda sg13_lv_pmos w=1u l=4u ng=1
+* 1/15: 3 nA
+xp_leak ileak_peak pref vdda vdda sg13_lv_pmos w=1u l=15u ng=1
+
+* cascode gate, about 15 nA
+* fed from a plain mirror of iref, so the cascoded branches cannot hold themselves off
+xn_cgref pcg iref vss vss sg13_lv_nmos w=0.5u l=20u ng=1
+xp_cgref pcg pcg vdda vdda sg13_lv_pmos w=1u l=4u ng=1
+xp_cg cg pcg vdda vdda sg13_lv_pmos w=1u l=4u ng=1
+* two 1/20 diodes: keep every bottom device above 0.15 V, ff hot included
+xn_cg1 cg cg kg vss sg13_lv_nmos w=1u l=20u ng=1
+xn_cg2 kg kg vss vss sg13_lv_nmos w=1u l=20u ng=1
+
+* mid-supply node for the pseudo-resistor replica
+* 0.3/20: long diodes, about 15 nA
+xp_top mid mid vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1
+xp_bot vss vss mid mid sg13_lv_pmos w=0.3u l=20u ng=1
+
+* pseudo-resistor bias, spike mode
+* 150/20 in ten fingers: 1000 devices of 0.15/20, two of which match one 0.15/40 pseudo-resistor
+xp_rep ctl ctl mid vdda sg13_lv_pmos w=150u l=20u ng=10
+* 0.5/200: about 1.5 nA through the replica, 1.5 pA in each of its devices
+xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=200u ng=1
+xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
+
+* pseudo-resistor bias, lfp mode
+* 1.5/200: about 4.5 nA through the replica, three times the spike-mode bias
+* the lower corner in lfp mode is set by the input gate current anyway, and with less bias
+* the operating point in lfp mode fails to converge at tt and ss cold
+xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=1.5u l=200u ng=1
+xn_ctllt ctl cg c_ctll vss sg13_lv_nmos w=20u l=2u ng=1
+
+* mode switching at the mirror gates
+* a switched branch turns off at its bottom gate, because a series switch leaves the cascode
+* drain without a dc path in lfp mode and a grounded cascode gate still passes most of the current
+* 1/0.5: mode inverter
+xi_p modeb mode vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
+xi_n modeb mode vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* 1/0.5: passes the mirror gate in spike mode, grounds it in lfp mode
+xs_on gbs mode iref vss sg13_lv_nmos w=1u l=0.5u ng=1
+xs_off gbs modeb vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* 1/0.5: the same for the lfp-mode branch, on while mode is low
+xs_onl gbl modeb iref vss sg13_lv_nmos w=1u l=0.5u ng=1
+xs_offl gbl mode vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+.ends bias_bank

@@ -1,0 +1,44 @@
+* Level comparator
+.subckt comparator inp inn out ib vdda vss
+
+* bias
+* 4/4: reference diode, copied 1:1 by the tail
+xmref ib ib vss vss sg13_lv_nmos w=4u l=4u
+* 4/4: 100 nA tail
+xmtail tail ib vss vss sg13_lv_nmos w=4u l=4u
+
+* input pair
+* 16/2: 32 um2 for about 1 mV pair sigma, weak inversion keeps the tail in saturation at 0.42 V
+xm1 d1 inp tail vss sg13_lv_nmos w=16u l=2u
+* 16/2: matched to xm1
+xm2 o1 inn tail vss sg13_lv_nmos w=16u l=2u
+
+* first-stage load
+* 4/5: 20 um2, moderate inversion keeps its gm and its offset share low
+xm3 d1 d1 vdda vdda sg13_lv_pmos w=4u l=5u
+* 4/5: matched to xm3
+xm4 o1 d1 vdda vdda sg13_lv_pmos w=4u l=5u
+
+* second stage
+* The sink copies the inp-side current instead of sitting on a fixed bias, so the falling
+* edge of o2, which raises out, is driven harder as the overdrive grows.
+* 0.5/2: common-source driver, small gate on the slow node
+xm6 o2 o1 vdda vdda sg13_lv_pmos w=0.5u l=2u
+* 0.5/2: same as xm6, so both stage-two currents meet at the balance point
+xm8 d8 d1 vdda vdda sg13_lv_pmos w=0.5u l=2u
+* 1/2: sink mirror diode
+xm9 d8 d8 vss vss sg13_lv_nmos w=1u l=2u
+* 1/2: sink, 1:1 with xm9
+xm7 o2 d8 vss vss sg13_lv_nmos w=1u l=2u
+
+* output inverter
+* 0.5/0.5: long channel limits the crowbar current while o2 moves
+xmn out o2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+* 1/0.5: about balanced with xmn
+xmp out o2 vdda vdda sg13_lv_pmos w=1u l=0.5u
+
+* wire loads
+xcw_o1 o1 vss cparasitic c=5f
+xcw_o2 o2 vss cparasitic c=2f
+
+.ends comparator

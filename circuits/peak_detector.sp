@@ -1,0 +1,130 @@
+* peak detector
+
+.subckt peak_detector in hold boost freeze leak0 leak1 ib ileak iboost vdda vss
+
+* bias mirrors from the 100 nA ib
+* 1/4: moderate inversion, reference diode
+xmp_ref ib ib vdda vdda sg13_lv_pmos w=1u l=4u
+* 1/4: 100 nA tail of the pmos pair
+xmp_tailp tailp ib vdda vdda sg13_lv_pmos w=1u l=4u
+* 0.5/4: 50 nA into the nmos bias diode
+xmp_nbias nbias ib vdda vdda sg13_lv_pmos w=0.5u l=4u
+* 1/4: nmos bias diode at 50 nA
+xmn_nbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
+* 2/4: 100 nA tail of the nmos pair
+xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
+* 0.4/4: 20 nA tail of the guard follower
+xmn_gtail gtail nbias vss vss sg13_lv_nmos w=0.4u l=4u
+
+* input pairs, the rectifier drain on the left
+* 12/4: 48 um2 for offset; wide so vgs stays near 0.15 V, which keeps gate tunnelling on the drain low
+xmn_in1 pd drain tailn vss sg13_lv_nmos w=12u l=4u
+xmn_in2 px in tailn vss sg13_lv_nmos w=12u l=4u
+* 5/3: 15 um2 for offset, bulk at vdda to cut gate current on the drain
+xmp_in1 na drain tailp vdda sg13_lv_pmos w=5u l=3u
+xmp_in2 nb in tailp vdda sg13_lv_pmos w=5u l=3u
+
+* summing mirrors
+* 8/2: weak inversion, a low vsg leaves the nmos pair headroom at 0.89 V and ss cold
+xmp_fx px px vdda vdda sg13_lv_pmos w=8u l=2u
+xmp_fx2 pd px vdda vdda sg13_lv_pmos w=8u l=2u
+* 1/10: strong inversion, low gm for a small share of the offset
+xmn_fa na na vss vss sg13_lv_nmos w=1u l=10u
+xmn_fa2 gate na vss vss sg13_lv_nmos w=1u l=10u
+xmn_fb nb nb vss vss sg13_lv_nmos w=1u l=10u
+xmn_fb2 pd nb vss vss sg13_lv_nmos w=1u l=10u
+* 0.5/8: 25 nA standing current, keeps the output biased when the pmos pair is off
+xmn_sink1 pd nbias vss vss sg13_lv_nmos w=0.5u l=8u
+xmn_sink2 gate nbias vss vss sg13_lv_nmos w=0.5u l=8u
+* 8/2: output load, matched to the fold mirror
+xmp_load pd pd vdda vdda sg13_lv_pmos w=8u l=2u
+xmp_load2 gate pd vdda vdda sg13_lv_pmos w=8u l=2u
+xcw_gate gate vss cparasitic c=10f
+
+* rectifier pair, both gates on the amplifier output
+* 0.15/10: weak, so its off current stays in the pA range at ff hot
+xmp_rup rmid gate vdda vdda sg13_lv_pmos w=0.15u l=10u
+* 0.15/2: small gate and overlap on the drain; bulk at vdda keeps well capacitance off rmid
+xmp_rlo drain gate rmid vdda sg13_lv_pmos w=0.15u l=2u
+
+* rectifier guard
+* 0.15/10: gate and source on the guard, so it passes at most its own off current,
+* which is far above the off current of the pmos pair at every corner
+xmn_lim rmid guard guard vss sg13_lv_nmos w=0.15u l=10u
+
+* wire loads on the small internal nodes
+xcw_rmid rmid vss cparasitic c=2f
+xcw_guard guard vss cparasitic c=5f
+xcw_smid smid vss cparasitic c=2f
+xcw_gx gx vss cparasitic c=2f
+xcw_boostb boostb vss cparasitic c=2f
+xcw_freezeb freezeb vss cparasitic c=2f
+
+* boost gain reduction
+* While boost is high the output is tied to a replica of the boosted rectifier gate.
+* The lower loop gain keeps the phase margin at 10 to 13 nA without moving the hold.
+* 0.15/6: 5 nA replica current
+xmn_greplica gx nbias vss vss sg13_lv_nmos w=0.15u l=6u
+* 0.15/20 and 0.15/4: the rectifier pair at half its current density
+xmp_greplica1 gy gx vdda vdda sg13_lv_pmos w=0.15u l=20u
+xmp_greplica2 gx gx gy vdda sg13_lv_pmos w=0.15u l=4u
+* 0.3/0.5: switch
+xmp_gsw gate boostb gx vdda sg13_lv_pmos w=0.3u l=0.5u
+
+* freeze: pulls the amplifier output to vdda, which turns the rectifier off
+* 0.3/0.5: inverters
+xmp_fzi freezeb freeze vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_fzi freezeb freeze vss vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.5/0.5: stronger than the 125 nA the amplifier output can sink
+xmp_freeze gate freezeb vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xmp_bsi boostb boost vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_bsi boostb boost vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* sink pair: boost and leak reach the drain only through this switch
+* 0.3/0.5: switch on the drain, its source follows the hold while off
+xmn_sink drain boost smid vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.3/0.5: transmission gate from the guard follower, closed while boost is low
+xmn_sguard smid boostb guard vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_sguard smid boost guard vdda sg13_lv_pmos w=0.3u l=0.5u
+
+* boost branch, 10 nA
+* 0.5/4: diode for the 10 nA from the bias bank
+xmn_bref iboost iboost vss vss sg13_lv_nmos w=0.5u l=4u
+* 0.3/0.5: enable
+xmn_ben smid boost bx vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.5/4: 1:1 output
+xmn_bout bx iboost vss vss sg13_lv_nmos w=0.5u l=4u
+
+* leak branches from the 3 nA ileak: leak0 30 pA, leak1 300 pA, both 3 nA
+* 0.5/4: diode for the 3 nA from the bias bank
+xmn_lref ileak ileak vss vss sg13_lv_nmos w=0.5u l=4u
+* 0.3/0.5: enables
+xmn_l1en smid leak0 l1x vss sg13_lv_nmos w=0.3u l=0.5u
+* four 0.15/100 in series: about 1:50 after the short-channel gain of the outputs
+xmn_l1a l1x ileak l1y vss sg13_lv_nmos w=0.15u l=100u
+xmn_l1b l1y ileak l1z vss sg13_lv_nmos w=0.15u l=100u
+xmn_l1c l1z ileak l1w vss sg13_lv_nmos w=0.15u l=100u
+xmn_l1d l1w ileak vss vss sg13_lv_nmos w=0.15u l=100u
+xmn_l2en smid leak1 l2x vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.15/48: about 1:6
+xmn_l2 l2x ileak vss vss sg13_lv_nmos w=0.15u l=48u
+xmn_l3en smid leak0 l3y vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_l3en2 l3y leak1 l3x vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.3/4: about 1:1, the nmos outputs run high at their larger drain voltage
+xmn_l3 l3x ileak vss vss sg13_lv_nmos w=0.3u l=4u
+
+* hold
+* 0.5/75 rhigh, about 200 kohm: the loop zero with the hold capacitor
+xr_zero drain hold vss rhigh w=0.5u l=75u
+* 44.72/44.72: 3 pF
+xc_hold hold vss cap_cmim w=44.72u l=44.72u
+xcw_hold hold vss cparasitic c=10f
+
+* guard follower of the hold, drives rmid and smid while their pairs are off
+* 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
+xmn_gin fd hold gtail vss sg13_lv_nmos w=0.15u l=0.5u
+xmn_gfb guard guard gtail vss sg13_lv_nmos w=0.15u l=0.5u
+* 0.5/2: load
+xmp_gld fd fd vdda vdda sg13_lv_pmos w=0.5u l=2u
+xmp_gld2 guard fd vdda vdda sg13_lv_pmos w=0.5u l=2u
+.ends peak_detector

@@ -1,0 +1,137 @@
+* trough detector
+
+.subckt trough_detector in hold boost freeze leak0 leak1 ib ileak iboost vdda vss
+
+* bias mirrors from the 100 nA ib
+* 1/4: moderate inversion, reference diode
+xmp_ref ib ib vdda vdda sg13_lv_pmos w=1u l=4u
+* 1/4: 100 nA tail of the pmos pair
+xmp_tailp tailp ib vdda vdda sg13_lv_pmos w=1u l=4u
+* 0.2/4: 20 nA tail of the guard follower
+xmp_gtail gtail ib vdda vdda sg13_lv_pmos w=0.2u l=4u
+* 0.5/4: 50 nA into the nmos bias diode
+xmp_nbias nbias ib vdda vdda sg13_lv_pmos w=0.5u l=4u
+* 1/4: nmos bias diode at 50 nA
+xmn_nbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
+* 2/4: 100 nA tail of the nmos pair
+xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
+
+* input pairs, the rectifier drain on the left
+* 10/1.5: 15 um2 for offset, wide for a low vsg, bulk at vdda to cut gate current on the drain
+xmp_in1 nd drain tailp vdda sg13_lv_pmos w=10u l=1.5u
+xmp_in2 nx in tailp vdda sg13_lv_pmos w=10u l=1.5u
+* 4/12: 48 um2 for offset; narrow, so its drain overlap adds little gate current on the drain
+xmn_in1 pa drain tailn vss sg13_lv_nmos w=4u l=12u
+xmn_in2 pb in tailn vss sg13_lv_nmos w=4u l=12u
+
+* summing mirrors
+* 1/10: strong inversion, low gm for a small share of the offset
+xmn_fx nx nx vss vss sg13_lv_nmos w=1u l=10u
+xmn_fx2 nd nx vss vss sg13_lv_nmos w=1u l=10u
+* 4/2: weak inversion, a low vsg leaves the nmos pair headroom at 0.89 V and ss cold
+xmp_fa pa pa vdda vdda sg13_lv_pmos w=4u l=2u
+xmp_fa2 gate pa vdda vdda sg13_lv_pmos w=4u l=2u
+xmp_fb pb pb vdda vdda sg13_lv_pmos w=4u l=2u
+xmp_fb2 nd pb vdda vdda sg13_lv_pmos w=4u l=2u
+* 0.5/16: 25 nA standing current, keeps the output biased when the pmos pair is off
+xmp_src1 nd ib vdda vdda sg13_lv_pmos w=0.5u l=16u
+xmp_src2 gate ib vdda vdda sg13_lv_pmos w=0.5u l=16u
+* 2/12: output load; long for output resistance, as the lv nmos has little of it
+xmn_load nd nd vss vss sg13_lv_nmos w=2u l=12u
+xmn_load2 gate nd vss vss sg13_lv_nmos w=2u l=12u
+xcw_gate gate vss cparasitic c=10f
+
+* rectifier pair
+* The outer gate is shifted down by a follower. The amplifier output only reaches about
+* 0.1 V without a large input error, where a bare lv nmos still conducts hundreds of pA.
+* 0.3/1: follower, about 0.2 V of shift at 10 nA
+xmn_shift vdda gate gshift vss sg13_lv_nmos w=0.3u l=1u
+* 0.2/4: 10 nA follower bias
+xmn_shiftbias gshift nbias vss vss sg13_lv_nmos w=0.2u l=4u
+* 0.15/20: weak, for a low off current at ff hot
+xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=20u
+* 0.15/2: small gate and overlap on the drain
+xmn_rlo drain gate rmid vss sg13_lv_nmos w=0.15u l=2u
+
+* rectifier guard
+* 0.45/10: gate and source on rmid, so it sources its own off current, about six times
+* that of the outer rectifier device at every corner
+xmn_lim vdda rmid rmid vss sg13_lv_nmos w=0.45u l=10u
+* 0.3/2: clamp to the guard follower
+xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
+
+* wire loads on the small internal nodes
+xcw_rmid rmid vss cparasitic c=2f
+xcw_guard guard vss cparasitic c=5f
+xcw_smid smid vss cparasitic c=2f
+xcw_gx gx vss cparasitic c=2f
+xcw_gshift gshift vss cparasitic c=2f
+xcw_boostb boostb vss cparasitic c=2f
+
+* boost gain reduction
+* While boost is high the output is tied to a replica of the boosted rectifier gate.
+* The lower loop gain keeps the phase margin at 10 to 13 nA without moving the hold.
+* 0.2/4: 20 nA replica current
+xmp_greplica gx ib vdda vdda sg13_lv_pmos w=0.2u l=4u
+* 0.6/1 and 0.3/20: follower and outer rectifier device at their boosted current density
+xmn_greplica1 gx gx gy vss sg13_lv_nmos w=0.6u l=1u
+xmn_greplica2 gy gy vss vss sg13_lv_nmos w=0.3u l=20u
+* 0.3/0.5: switch
+xmn_gsw gate boost gx vss sg13_lv_nmos w=0.3u l=0.5u
+
+* freeze: pulls the amplifier output to vss, which turns the rectifier off
+* 0.5/0.5: stronger than the 125 nA the amplifier output can source
+xmn_freeze gate freeze vss vss sg13_lv_nmos w=0.5u l=0.5u
+* 0.3/0.5: inverters
+xmp_bsi boostb boost vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_bsi boostb boost vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_l0i leak0b leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_l0i leak0b leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_l1i leak1b leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_l1i leak1b leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* source pair: boost and leak reach the drain only through this switch
+* 0.3/0.5: switch on the drain, its source follows the hold while off
+xmp_source drain boostb smid vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.3/0.5: transmission gate from the guard follower, closed while boost is low
+xmn_sguard smid boostb guard vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_sguard smid boost guard vdda sg13_lv_pmos w=0.3u l=0.5u
+
+* boost branch, 10 nA
+* 0.5/4: diode for the 10 nA the bias bank sinks
+xmp_bref iboost iboost vdda vdda sg13_lv_pmos w=0.5u l=4u
+* 0.3/0.5: enable
+xmp_ben smid boostb bx vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.5/4: 1:1 output
+xmp_bout bx iboost vdda vdda sg13_lv_pmos w=0.5u l=4u
+
+* leak branches from the 3 nA ileak: leak0 30 pA, leak1 300 pA, both 3 nA
+* 0.5/4: diode for the 3 nA the bias bank sinks
+xmp_lref ileak ileak vdda vdda sg13_lv_pmos w=0.5u l=4u
+* 0.3/0.5: enables
+xmp_l1en smid leak0b l1x vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.15/100: about 1:100
+xmp_l1 l1x ileak vdda vdda sg13_lv_pmos w=0.15u l=100u
+xmp_l2en smid leak1b l2x vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.15/12: about 1:10
+xmp_l2 l2x ileak vdda vdda sg13_lv_pmos w=0.15u l=12u
+xmp_l3en smid leak0b l3y vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l3en2 l3y leak1b l3x vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.45/4: about 1:1 with the two lower codes added
+xmp_l3 l3x ileak vdda vdda sg13_lv_pmos w=0.45u l=4u
+
+* hold
+* 0.5/110 rhigh, about 300 kohm: the loop zero with the hold capacitor
+xr_zero drain hold vss rhigh w=0.5u l=110u
+* 44.72/44.72: 3 pF
+xc_hold hold vss cap_cmim w=44.72u l=44.72u
+xcw_hold hold vss cparasitic c=10f
+
+* guard follower of the hold, drives rmid and smid while their pairs are off
+* 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
+xmp_gin fd hold gtail gtail sg13_lv_pmos w=0.15u l=0.5u
+xmp_gfb guard guard gtail gtail sg13_lv_pmos w=0.15u l=0.5u
+* 0.5/2: load
+xmn_gld fd fd vss vss sg13_lv_nmos w=0.5u l=2u
+xmn_gld2 guard fd vss vss sg13_lv_nmos w=0.5u l=2u
+.ends trough_detector

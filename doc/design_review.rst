@@ -1,0 +1,140 @@
+Design review
+=============
+
+The channel plan was reviewed against the specification before any circuit was
+drawn, and again by reading the sequencer cases below. Each finding is kept here
+with its failing case, its severity, the fix that the design carries and the
+test or run that covers it. The figures in the right-hand column are given in the
+datasheet and in ``signoff/pending``, with the run that produced them.
+
+Plan findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An off sg13_lv device leaks 10 to 400 pA at ff and 70 C. At 20 pA net on
+       the 3 pF hold, ``detect`` errs by 11.9 mV against 7.5 mV at 150 uV and
+       ``channel`` by 27 mV over its 3.6 ms span. Gate tunnelling is modelled.
+     - blocks ``pt_150``, ``coupling``, ``channel`` at ff_hot
+     - Every device on a hold is the lower half of a series pair whose middle
+       node is driven by a follower of the hold while the pair is off. Leak code
+       0 has no programmed leak.
+     - ``detect`` (``drift_v_per_s``), ``coupling`` and ``channel`` at ff_hot
+   * - R2
+     - The offset line took the median of the worst of 20 seeds, not a bound, so
+       ``pt_150_mismatch`` would fail on its fixed seeds with 30 to 60 %
+       probability.
+     - likely blocks ``pt_150_mismatch``
+     - The peak-to-trough offset is budgeted at 3 sigma, at most 1.1 mV per
+       detector including the summing mirrors.
+     - ``pt_150_mismatch``, ``pt_800_mismatch``; ``detect`` prints ``offset_mv``
+   * - R3
+     - A capacitor at the detector OTA output leaves about 10 degrees of margin
+       with boost on. A capacitor from the OTA output to the hold couples about
+       10 mV of gate swing onto it.
+     - blocks the detector phase-margin rows
+     - A series resistor with the hold capacitor puts a zero at or below the OTA
+       output pole. The OTA senses the rectifier drain, where leak and boost are
+       injected, and nothing else joins the OTA output to the hold.
+     - ``peak_phase_margin``, ``trough_phase_margin`` swept from 3 pA to boost
+       plus leak code 3; ``coupling``
+   * - R4
+     - The comparator bench timed the edge that starts every event (``cross``
+       rising) at 20 mV of overdrive only, where weak-inversion drive is 3.9
+       times stronger than at 5 mV.
+     - blocks ``comparator_delay`` (mis-measured)
+     - Two steps, each ending 5 mV past the threshold, and the worse delay is
+       printed.
+     - ``comparator_delay``
+   * - R5
+     - With inverting wiring, a negative-going spike shows its peak before the
+       crossing, boost drags the peak hold down, and the ``channel`` reference
+       window lost the same extreme.
+     - blocks ``channel``, ``channel_typical``
+     - The amplifier is non-inverting from ``elec``. The ``channel`` reference
+       runs from 1 ms before to 2.0 ms after each crossing.
+     - ``ac_spike`` (``phase_deg``), ``channel``, ``channel_typical``
+   * - R6
+     - A window of 66 cycles after the synchroniser ended 2.08 to 2.11 ms after
+       the crossing, and the holds stayed live during VALID, so a close second
+       spike was merged into the first.
+     - blocks ``channel_typical`` for close spikes
+     - CAPTURE of 63 cycles, ``freeze`` during a one-cycle VALID, a four-cycle
+       RESET. The dead time of about 2.17 ms is listed in the datasheet.
+     - ``channel_typical`` (a spike 2.25 ms after the previous crossing)
+   * - R7
+     - A change of mode leaves ``amp_out`` tens of millivolts low for up to
+       13 ms, which would make a false event, and ``vref_gen`` settles slowly
+       after power-up.
+     - misbehaviour outside the locked rows
+     - After a change of ``mode`` the sequencer blanks crossings for 1024 cycles
+       with boost on.
+     - not yet covered: the sequencer bench and a mode-switch run are still to
+       come (``signoff/pending``)
+   * - R8
+     - The noise lines missed the second electrode resistor and the
+       pseudo-resistors at 70 C.
+     - margin
+     - Budget corrected to 7.0 uV at 70 C.
+     - ``noise_spike``
+   * - R9
+     - Area left out the 2 pF load and the ``vref`` filter.
+     - cosmetic
+     - MOS divider, area corrected to about 28,000 um2.
+     - area of the drawn detectors, still to come
+
+Sequencer cases
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A crossing shorter than the synchroniser delay (a 52 us ``cross`` pulse
+       from a spike whose trough barely passes ``vthr``) let boost return in
+       IDLE before CAPTURE, which erased the held trough, and a pulse shorter
+       than 30.5 us could fall between clock edges and give no event.
+     - blocks ``channel`` for spikes near the threshold
+     - A latch set by the rising edge of the raw ``cross`` holds boost off and
+       requests CAPTURE, and CAPTURE clears it.
+     - ``rtl/sequencer.sv``; a barely-crossing spike in a transistor bench is
+       still to come (``signoff/pending``)
+   * - S2
+     - A restart that looked only at the level of ``cross`` after RESET made a
+       second event on the trailing edge of a spike that crossed inside the
+       first window, and a slow LFP wave below ``vthr`` gave an event every
+       2.2 ms.
+     - wrong events, outside the locked rows
+     - After RESET the sequencer goes straight to CAPTURE only if ``cross`` rose
+       after the previous CAPTURE ended, which the latch records.
+     - ``rtl/sequencer.sv``; the logic bench cases are still to come
+   * - S3
+     - A boost of 2 nA slews the 3 pF hold by 81 mV in the 122 us of RESET, but
+       a full-range spike leaves a hold 320 mV from rest.
+     - wrong trough after a large spike
+     - Boost is 10 nA, which slews 320 mV in RESET, and the detector loop is
+       checked up to that current.
+     - ``detector_loop``; a full-range spike followed by a small one in a
+       transistor bench is still to come (``signoff/pending``)
+   * - S4
+     - A nonzero leak code decays both holds between the crossing and ``valid``
+       (19 mV at code 1 on an 800 uV spike), and code 3 exceeds the old boost.
+     - three of four leak settings unusable
+     - The programmed leak flows only while boost is on, so it is off from the
+       crossing until ``valid`` ends.
+     - ``detector_loop`` to boost plus code 3; ``channel`` at a nonzero code is
+       still to come (``signoff/pending``)
