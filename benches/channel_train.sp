@@ -23,8 +23,8 @@ re_ref 0 r1 20k
 ce_ref r1 ref 1n
 rct_ref r1 ref 10G
 
-* threshold, set from the settled amp_out below
-vthr vthr_src 0 0.6
+* threshold, 4 mV below the rest level of amp_out
+vthr vthr_src 0 {0.4732*vdd - 0.004}
 rthr vthr_src vthr 10k
 
 * digital controls through a source resistance
@@ -55,23 +55,22 @@ camp amp_out 0 0.5p
 cpeak peak 0 100f
 ctrough trough 0 100f
 
+* initial state of the high-impedance nodes
+* The operating point of the whole channel does not converge, because the
+* amplifier inputs and vref hang on gigaohm pseudo-resistors. The run starts
+* from the amplifier's own operating point at tt instead, scaled to the supply.
+.ic v(xdut.xlna.inp)={0.5333*vdd} v(xdut.xlna.inn)={0.5333*vdd} v(xdut.vref)={0.4455*vdd}
++ v(amp_out)={0.4732*vdd} v(peak)={0.4732*vdd} v(trough)={0.4732*vdd}
++ v(xdut.xvref.mid)={0.4993*vdd} v(xdut.ctl)={0.283*vdd}
+
 .control
 set num_threads=1
-save v(amp_out) v(peak) v(trough) v(valid) v(cross) v(boost) v(vthr)
+save v(amp_out) v(peak) v(trough) v(valid) v(cross) v(boost) v(vthr) v(vddd)
 
-* set vthr 4 mV below the settled amp_out
-op
-let rest = v(amp_out)
-let thr_op = rest - 0.004
-let half_op = v(vddd) / 2
-set thr_v = "$&thr_op"
-set half_v = "$&half_op"
-alter vthr dc = $thr_v
-print rest
-
-tran 1u 7m
-let thr = $thr_v
-let half = $half_v
+tran 1u 7m uic
+meas tran thr find v(vthr) at=0.25m
+meas tran supply find v(vddd) at=0.25m
+let half = supply / 2
 
 * event 1
 meas tran cross1 when v(amp_out)=$&thr fall=1 from=0.3m

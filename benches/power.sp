@@ -20,8 +20,8 @@ re_ref 0 r1 20k
 ce_ref r1 ref 1n
 rct_ref r1 ref 10G
 
-* threshold, set from the settled amp_out below
-vthr vthr_src 0 0.6
+* threshold, 4 mV below the rest level of amp_out
+vthr vthr_src 0 {0.4732*vdd - 0.004}
 rthr vthr_src vthr 10k
 
 * digital controls through a source resistance
@@ -52,26 +52,26 @@ camp amp_out 0 0.5p
 cpeak peak 0 100f
 ctrough trough 0 100f
 
+* initial state of the high-impedance nodes
+* The operating point of the whole channel does not converge, because the
+* amplifier inputs and vref hang on gigaohm pseudo-resistors. The run starts
+* from the amplifier's own operating point at tt instead, scaled to the supply.
+.ic v(xdut.xlna.inp)={0.5333*vdd} v(xdut.xlna.inn)={0.5333*vdd} v(xdut.vref)={0.4455*vdd}
++ v(amp_out)={0.4732*vdd} v(peak)={0.4732*vdd} v(trough)={0.4732*vdd}
++ v(xdut.xvref.mid)={0.4993*vdd} v(xdut.ctl)={0.283*vdd}
+
 .control
 set num_threads=1
-save v(amp_out) i(vdda) i(vddd)
+save v(amp_out) i(vdda) i(vddd) v(vdda) v(vddd)
 
-* set vthr 4 mV below the settled amp_out
-op
-let thr_op = v(amp_out) - 0.004
-let vdda_op = v(vdda)
-let vddd_op = v(vddd)
-set thr_v = "$&thr_op"
-set vdda_v = "$&vdda_op"
-set vddd_v = "$&vddd_op"
-alter vthr dc = $thr_v
-
-tran 1u 5m
+tran 1u 5m uic
 
 * average supply power, reference current included
 meas tran idda avg i(vdda) from=0.1m to=5m
 meas tran iddd avg i(vddd) from=0.1m to=5m
-let power_uw = -(idda * $vdda_v + iddd * $vddd_v) * 1e6
+meas tran vdda_v find v(vdda) at=1m
+meas tran vddd_v find v(vddd) at=1m
+let power_uw = -(idda * vdda_v + iddd * vddd_v) * 1e6
 let analog_ua = -idda * 1e6
 let digital_ua = -iddd * 1e6
 print power_uw analog_ua digital_ua

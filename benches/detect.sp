@@ -1,0 +1,119 @@
+detector capture of a 150 uV and an 800 uV spike
+
+* the hold carries pA, so junctions get 0.01 pS of gmin instead of the default 1 pS
+.option gmin=1e-14
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vdet vdet 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 100n
+
+* spike source: 1 ms, trough half-sine of 0.3 ms at 60%, peak half-sine of 0.7 ms at 40%
+.param t1=1m t2=3m a1=150u a2=800u
+bspike src 0 v = a1*((time>t1 && time<t1+0.3m) ? -0.6*sin(pi*(time-t1)/0.3m) : ((time>=t1+0.3m && time<t1+1m) ? 0.4*sin(pi*(time-t1-0.3m)/0.7m) : 0)) + a2*((time>t2 && time<t2+0.3m) ? -0.6*sin(pi*(time-t2)/0.3m) : ((time>=t2+0.3m && time<t2+1m) ? 0.4*sin(pi*(time-t2-0.3m)/0.7m) : 0))
+
+* electrode models
+re_sig src e1 20k
+ce_sig e1 elec 1n
+rct_sig e1 elec 10G
+re_ref 0 e2 20k
+ce_ref e2 ref 1n
+rct_ref e2 ref 10G
+
+* controls: boost released at each spike start, freeze around each read
+vmode mode_src 0 {vddd}
+rmode mode_src mode 10k
+vboost boost_src 0 pwl(0 {vddd} 1m {vddd} 1.00001m 0 2.2m 0 2.20001m {vddd} 3m {vddd} 3.00001m 0)
+rboost boost_src boost 10k
+vfreeze freeze_src 0 pwl(0 0 2.05m 0 2.05001m {vddd} 2.15m {vddd} 2.15001m 0 4.05m 0 4.05001m {vddd} 4.15m {vddd} 4.15001m 0)
+rfreeze freeze_src freeze 10k
+rleak0 leak0 0 10k
+rleak1 leak1 0 10k
+
+* channel front end
+.include circuits/lna.sp
+xbias iref mode ib_lna ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak iboost_trough ib_comp vdda 0 bias_bank
+xvref vref vdda 0 vref_gen
+xlna elec ref amp_out vref ib_lna ctl vdda 0 lna
+xpeak amp_out peak boost freeze leak0 leak1 ib_peak ileak_peak iboost_peak vdet 0 peak_detector
+xtrough amp_out trough boost freeze leak0 leak1 ib_trough ileak_trough iboost_trough vdet 0 trough_detector
+
+* loads: 0.5 pF, the comparator input gate and its bias diode, a reader on each hold
+cload amp_out 0 0.5p
+xccomp amp_out 0 cparasitic c=20f
+xmcomp ib_comp ib_comp 0 0 sg13_lv_nmos w=4u l=4u
+chold_peak peak 0 100f
+chold_trough trough 0 100f
+
+* wire loads between blocks, as in the channel
+xw_amp amp_out 0 cparasitic c=30f
+xw_ib_peak ib_peak 0 cparasitic c=5f
+xw_ib_trough ib_trough 0 cparasitic c=5f
+xw_ileak_peak ileak_peak 0 cparasitic c=5f
+xw_ileak_trough ileak_trough 0 cparasitic c=5f
+xw_iboost_peak iboost_peak 0 cparasitic c=5f
+xw_iboost_trough iboost_trough 0 cparasitic c=5f
+xw_boost boost 0 cparasitic c=15f
+xw_freeze freeze 0 cparasitic c=15f
+
+* start the dc solution near the amplifier's own levels; without it the operating point
+* can fall to the state with vref near vss
+.nodeset v(vref)={0.445*vdd} v(amp_out)={0.47*vdd}
+
+.control
+set num_threads=1
+save v(amp_out) v(peak) v(trough) i(vdet)
+tran 0.5u 5m 0 0.5u
+
+* amplifier extremes over each spike
+meas tran amax1 max v(amp_out) from=1m to=2m
+meas tran amin1 min v(amp_out) from=1m to=2m
+meas tran amax2 max v(amp_out) from=3m to=4m
+meas tran amin2 min v(amp_out) from=3m to=4m
+
+* held outputs 100 us after each spike
+meas tran pk1 find v(peak) at=2.1m
+meas tran tr1 find v(trough) at=2.1m
+meas tran pk2 find v(peak) at=4.1m
+meas tran tr2 find v(trough) at=4.1m
+
+* boosted offset and drift after the second spike
+meas tran pkb avg v(peak) from=0.8m to=1m
+meas tran trb avg v(trough) from=0.8m to=1m
+meas tran pkd1 find v(peak) at=4.1m
+meas tran pkd2 find v(peak) at=5m
+meas tran trd1 find v(trough) at=4.1m
+meas tran trd2 find v(trough) at=5m
+meas tran idet avg i(vdet) from=0.5m to=1m
+meas tran idetc avg i(vdet) from=1.4m to=1.9m
+
+let pt_amp1 = amax1 - amin1
+let pt_amp2 = amax2 - amin2
+let error_ratio_150 = abs((pk1 - tr1) - pt_amp1)/(0.1*pt_amp1 + 6m)
+let error_ratio_800 = abs((pk2 - tr2) - pt_amp2)/(0.1*pt_amp2 + 6m)
+let offset_mv = 1000*(pkb - trb)
+let drift_peak = (pkd2 - pkd1)/0.9m
+let drift_trough = (trd2 - trd1)/0.9m
+let drift_v_per_s = abs(drift_peak)
+if abs(drift_trough) > abs(drift_peak)
+  let drift_v_per_s = abs(drift_trough)
+end
+let pt_amp_mv_150 = 1000*pt_amp1
+let pt_amp_mv_800 = 1000*pt_amp2
+let pt_held_mv_150 = 1000*(pk1 - tr1)
+let pt_held_mv_800 = 1000*(pk2 - tr2)
+let detector_ua = -1e6*idet
+let detector_capture_ua = -1e6*idetc
+print error_ratio_150
+print error_ratio_800
+print offset_mv
+print drift_v_per_s
+print pt_amp_mv_150
+print pt_held_mv_150
+print pt_amp_mv_800
+print pt_held_mv_800
+print detector_ua
+print detector_capture_ua
+.endc
+.end
