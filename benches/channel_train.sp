@@ -3,9 +3,11 @@ channel with a spike train from two units
 .include circuits/channel.sp
 
 * supplies and reference current
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* The supplies ramp up over 20 us, because the run starts from initial conditions.
+vdda vdda 0 pwl(0 0 20u {vdd})
+vddd vddd 0 pwl(0 0 20u {vddd})
 iref vdda iref 100n
+ciref iref 0 1p
 
 * test spike, 0.3 ms trough and 0.7 ms peak
 .func lobe(x, w) = (x > 0 && x < w) ? sin(3.14159265 * x / w) : 0

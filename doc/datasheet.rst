@@ -1,0 +1,128 @@
+baftrack datasheet
+==================
+
+baftrack is one neural recording channel for IHP SG13G2, built from sg13_lv
+devices for 1.14 to 1.32 V and 0 to 70 C. A capacitive-feedback amplifier of
+40 dB drives a peak detector, a trough detector and a level comparator. A small
+sequencer turns every crossing of the threshold into one event, so that a
+recorder sends a peak, a trough and a crossing time per spike.
+
+Every figure in this document is a schematic simulation (``signoff sim`` or
+``signoff run`` on ``signoff/baftrack.toml``), unless it says otherwise. No
+block is drawn yet, so no figure comes from an extracted layout, and the
+Verilog-A model is not built yet.
+
+Operation
+---------
+
+In IDLE both detectors are boosted and follow ``amp_out``. When ``amp_out``
+falls below ``vthr`` the comparator raises ``cross``, which drops ``boost`` at
+once and sets a crossing latch in the sequencer. The latch keeps ``boost`` off
+until CAPTURE starts, two to three clock cycles later, so a crossing shorter
+than a cycle still gives an event. CAPTURE lasts 63 cycles and ends 1.98 to
+2.01 ms after the crossing. VALID then lasts one cycle with ``valid`` and
+``freeze`` high, and you must sample ``peak`` and ``trough`` during it. RESET
+boosts both detectors for four cycles. If ``cross`` rose again after CAPTURE
+ended, the sequencer goes straight to CAPTURE, otherwise to IDLE. The dead time
+after a crossing is about 2.17 ms.
+
+After any change of ``mode`` the sequencer blanks crossings for 1024 cycles
+(31 ms) with ``boost`` on, while the amplifier settles at its new corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - ``elec``, ``ref``
+     - analog in
+     - electrode and reference electrode, capacitively coupled
+   * - ``amp_out``
+     - analog out
+     - amplifier output, non-inverting from ``elec``
+   * - ``peak``, ``trough``
+     - analog out
+     - hold nodes for a reader of at most 100 fF and no DC load
+   * - ``vthr``
+     - analog in
+     - comparator threshold, ``cross`` is high while ``amp_out`` is below it
+   * - ``iref``
+     - current in
+     - 100 nA sourced from ``vdda``
+   * - ``mode``
+     - digital in
+     - 1 for spike mode, 0 for LFP mode
+   * - ``leak1``, ``leak0``
+     - digital in
+     - programmed decay of both holds, code 0 for none, flows only while boosted
+   * - ``clk``, ``rst_n``
+     - digital in
+     - 32.768 kHz clock, active-low reset
+   * - ``cross``, ``valid``, ``boost``, ``freeze``
+     - digital out
+     - comparator output, sample strobe, decay boost, rectifier freeze
+   * - ``vdda``, ``vddd``, ``vss``
+     - supply
+     - analog and digital supplies of the same range, common ground
+
+Bias currents
+-------------
+
+``bias_bank`` mirrors the 100 nA reference into one branch for each consumer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+     - Direction
+   * - ``ib_lna``
+     - 180 nA in spike mode, 30 nA in LFP mode
+     - sunk from the amplifier's PMOS diode
+   * - ``ib_peak``, ``ib_trough``
+     - 100 nA each
+     - sunk from each detector's PMOS diode
+   * - ``ileak_peak``, ``ileak_trough``
+     - 3 nA each
+     - sourced into the peak detector, sunk from the trough detector
+   * - ``iboost_peak``, ``iboost_trough``
+     - 10 nA each
+     - sourced into the peak detector, sunk from the trough detector
+   * - ``ib_comp``
+     - 100 nA
+     - sourced into the comparator's NMOS diode
+
+Design values
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - amplifier capacitors
+     - 112 pF input and 1 pF feedback cap_cmim on each side, 2 pF load
+   * - amplifier input pair
+     - PMOS 100/2 um in ten fingers
+   * - detector hold
+     - 3 pF cap_cmim behind a zero resistor of about 200 to 300 kOhm (rhigh)
+   * - boost
+     - 10 nA, which slews a hold by 320 mV within RESET at every corner
+   * - sequencer
+     - 23 flops and about 85 gates of the sg13g2 library, clock pins buffered
+
+Limits of this release
+----------------------
+
+The amplifier's input pair leaks picoamperes through gate tunnelling, and this
+current must flow through the pseudo-resistors. It lowers their resistance, so
+the input and feedback capacitors were scaled up tenfold to keep the lower
+corner. The input capacitors alone take about 149,000 um2, far above the plan's
+13,500 um2. The operating point of the whole channel does not converge in
+ngspice, so the channel benches start from the amplifier's own operating point
+as initial conditions. The open items, with their best figures, are listed in
+``signoff/pending`` and in the results table of ``README.md``.
