@@ -137,3 +137,17 @@ Offset sigma close to the limit
 Tail current high
    The tail runs about 23 % above its 100 nA reference, because drain voltage
    raises the current of a 4/4 sg13_lv NMOS. The budget has room for it.
+
+Whole channel
+-------------
+
+Channel runs stop at the first event
+   Started from initial conditions with the supplies stepped to their full
+   value, the first timepoint did not converge (``trouble with node iref``),
+   because every node but the few with initial conditions starts at 0 V. The
+   supplies now ramp up over 20 us and the reference current source has 1 pF
+   of source capacitance. The runs then went through reset and the first
+   spike, but ``channel`` at tt stopped with "timestep too small" at 2.45 ms
+   and ``power`` at 2.12 ms, both near VALID and RESET of the first event,
+   where ``freeze`` and ``boost`` switch the detectors. The channel rows are
+   therefore still without a figure.
