@@ -28,9 +28,10 @@ Runs stopped with "timestep too small"
    1 ns segments, which keeps the edge physically the same and gives the
    simulator a breakpoint every nanosecond.
 
-   Backward-Euler integration also needs ``chgtol=1e-13``: a 4-bit counter
-   with 10 ns clock edges ran 2 ms at a third of the run time and without a
-   fault, where the default charge tolerance stopped it at 1.23 ms.
+   A charge tolerance of 1e-13 (``chgtol``) ran a 4-bit counter in a third
+   of the time, but the whole channel then stopped with "timestep too small"
+   at 2.45 ms, at its first event, in ``channel``, ``power`` and
+   ``channel_train`` alike. The default charge tolerance is kept.
 
 Amplifier
 ---------
@@ -149,5 +150,6 @@ Channel runs stop at the first event
    of source capacitance. The runs then went through reset and the first
    spike, but ``channel`` at tt stopped with "timestep too small" at 2.45 ms
    and ``power`` at 2.12 ms, both near VALID and RESET of the first event,
-   where ``freeze`` and ``boost`` switch the detectors. The channel rows are
-   therefore still without a figure.
+   where ``freeze`` and ``boost`` switch the detectors. With the charge
+   tolerance of 1e-13 removed (the simulator options above) the same run went
+   past that point.

@@ -31,7 +31,56 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations from `signoff run signoff/baftrack.toml`
+(the run that `.ci/run` makes), at the worst corner over tt, ss_cold and ff_hot
+unless the row says otherwise. The three whole-channel rows come from
+`signoff sim signoff/baftrack.toml BENCH --corner tt` runs with a charge
+tolerance of 1e-13, which has since been removed because it stopped each of
+them at the first event. No block is drawn yet, so no row comes from an
+extracted layout, and no row comes from the model, which is not built yet.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| gain_spike | 39 to 41 dB | 40.18 dB (40.12 to 40.18) | tt | met |
+| f_low_spike | at most 300 Hz | 85.4 Hz | ff_hot | met |
+| f_high_spike | at least 7 kHz | 9.98 kHz | ff_hot | met |
+| f_low_lfp | at most 10 Hz | 33.3 Hz (11.2 Hz at ss_cold) | ff_hot | pending |
+| f_high_lfp | at least 150 Hz | 2.12 kHz | tt | met |
+| noise_spike | at most 9 uV | 10.04 uV | ff_hot | pending |
+| psrr_spike | at least 50 dB | 61.1 dB | ff_hot | met |
+| psrr_spike_mismatch | at least 50 dB, 20 seeds | 15.2 dB (6 seeds lose the operating point) | tt | pending |
+| psrr_lfp | at least 50 dB | 65.7 dB | ff_hot | met |
+| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 23.0 dB (1 seed loses the operating point) | tt | pending |
+| pt_150 | at most 1 | 0.775 | ff_hot | met, see note |
+| pt_800 | at most 1 | 0.166 | ff_hot | met, see note |
+| pt_150_mismatch | at most 1, 20 seeds | 0.586 | tt | met, see note |
+| pt_800_mismatch | at most 1, 20 seeds | 0.975 | tt | met, see note |
+| coupling | at most 3 mV | 20.4 mV (0.52 mV at tt) | ss_cold | pending |
+| range_low | at most 0.25 V | 0.162 V | ff_hot | met |
+| range_high | at least 0.89 V | 0.97 V | ss_cold | met |
+| comparator_delay | at most 20 us | 0.84 us | ss_cold | met |
+| power | at most 12 uW | no figure: the run stopped at 2.12 ms | tt | pending |
+| channel_typical | at most 1 | no figure: the run stopped at 2.60 ms | tt | pending |
+| channel | at most 1 | no figure: the run stopped at 2.45 ms | tt | pending |
+| lna_phase_margin | at least 45 deg | no value at ss_cold (90.4 deg at tt) | ss_cold | pending |
+| peak_phase_margin | at least 45 deg | 54.2 deg | ff_hot | met |
+| trough_phase_margin | at least 45 deg | 85.0 deg | tt | met |
+| model_agreement | at most 5 % | not built | tt | pending |
+| logic_bench | 0 failures | not built | tt | pending |
+| logic_reset | 0 unknowns | not built | tt | pending |
+| logic_setup_slack | at least 0 ns | not built | tt | pending |
+| logic_hold_slack | at least 0 ns | not built | tt | pending |
+| logic_route | 0 violations | not built | tt | pending |
+| ripple (stretch) | at most 2 mV | 117 mV (0.53 mV at ff_hot) | tt | missed, gates nothing |
+| noise_lfp (stretch) | at most 5 uV | 8.57 uV | ff_hot | missed, gates nothing |
+
+The detector rows are met, but at ss_cold and in several mismatch seeds the
+operating point of the `detect` bench converged only through ngspice's
+transient fallback, which signoff notes, so those figures can rest on a node
+that has not settled. The same weakness of the amplifier's operating point
+makes `coupling` and `ripple` fail where it is lost, and it is the first item
+to fix. The planted fault (`tests/faults/half_feedback_cap.patch`, the
+feedback capacitor at half its area) is caught by `gain_spike` at 46.0 dB.
 
 ## Use
 
