@@ -152,4 +152,10 @@ Channel runs stop at the first event
    and ``power`` at 2.12 ms, both near VALID and RESET of the first event,
    where ``freeze`` and ``boost`` switch the detectors. With the charge
    tolerance of 1e-13 removed (the simulator options above) the same run went
-   past that point.
+   through all 5 ms, but ``amp_out`` never fell below the threshold, which is
+   set 4 mV under the tt operating point of ``ac_spike`` (0.5638 V), so no
+   event was found and the row still has no figure. Either the amplifier
+   settles elsewhere from its initial conditions or the spikes were lost;
+   ``amp_out`` was not saved in that run, so the cause is still open. The fix
+   of the amplifier's operating point should remove the initial conditions
+   and the fixed threshold together.

@@ -61,7 +61,7 @@ extracted layout, and no row comes from the model, which is not built yet.
 | comparator_delay | at most 20 us | 0.84 us | ss_cold | met |
 | power | at most 12 uW | no figure: the run stopped at 2.12 ms | tt | pending |
 | channel_typical | at most 1 | no figure: the run stopped at 2.60 ms | tt | pending |
-| channel | at most 1 | no figure: the run stopped at 2.45 ms | tt | pending |
+| channel | at most 1 | no figure: the run stopped at 2.45 ms, and without the tighter charge tolerance it found no crossing | tt | pending |
 | lna_phase_margin | at least 45 deg | no value at ss_cold (90.4 deg at tt) | ss_cold | pending |
 | peak_phase_margin | at least 45 deg | 54.2 deg | ff_hot | met |
 | trough_phase_margin | at least 45 deg | 85.0 deg | tt | met |
