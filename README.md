@@ -33,10 +33,11 @@ the design notes `doc/design_notes.rst`.
 
 All figures are schematic simulations from `signoff run signoff/baftrack.toml`
 (the run that `.ci/run` makes), at the worst corner over tt, ss_cold and ff_hot
-unless the row says otherwise. The three whole-channel rows come from
-`signoff sim signoff/baftrack.toml BENCH --corner tt` runs with a charge
-tolerance of 1e-13, which has since been removed because it stopped each of
-them at the first event. No block is drawn yet, so no row comes from an
+unless the row says otherwise. The rows `channel` and `channel_typical` have no
+figure yet. With a charge tolerance of 1e-13 (since removed) their runs stopped
+at the first event, and without it `channel` at tt ran its 5 ms but found no
+crossing of the fixed threshold. `power` is from the same whole-channel
+netlist, started from the same initial conditions, and ran its 5 ms. No block is drawn yet, so no row comes from an
 extracted layout, and no row comes from the model, which is not built yet.
 
 | Row | Limit | Worst figure | Corner | Status |
@@ -59,7 +60,7 @@ extracted layout, and no row comes from the model, which is not built yet.
 | range_low | at most 0.25 V | 0.162 V | ff_hot | met |
 | range_high | at least 0.89 V | 0.97 V | ss_cold | met |
 | comparator_delay | at most 20 us | 0.84 us | ss_cold | met |
-| power | at most 12 uW | no figure: the run stopped at 2.12 ms | tt | pending |
+| power | at most 12 uW | 5.86 uW (4.85 uA from vdda with iref, 0.035 uA from vddd) | tt | met |
 | channel_typical | at most 1 | no figure: the run stopped at 2.60 ms | tt | pending |
 | channel | at most 1 | no figure: the run stopped at 2.45 ms, and without the tighter charge tolerance it found no crossing | tt | pending |
 | lna_phase_margin | at least 45 deg | no value at ss_cold (90.4 deg at tt) | ss_cold | pending |
