@@ -54,8 +54,8 @@ extracted layout, and no row comes from the model, which is not built yet.
 | psrr_lfp_mismatch | at least 50 dB, 20 seeds | 23.0 dB (1 seed loses the operating point) | tt | pending |
 | pt_150 | at most 1 | 0.775 | ff_hot | met, see note |
 | pt_800 | at most 1 | 0.166 | ff_hot | met, see note |
-| pt_150_mismatch | at most 1, 20 seeds | 0.586 | tt | met, see note |
-| pt_800_mismatch | at most 1, 20 seeds | 0.975 | tt | met, see note |
+| pt_150_mismatch | at most 1, 20 seeds | 0.599 | tt | met, see note |
+| pt_800_mismatch | at most 1, 20 seeds | 0.983 | tt | met, see note |
 | coupling | at most 3 mV | 20.4 mV (0.52 mV at tt) | ss_cold | pending |
 | range_low | at most 0.25 V | 0.162 V | ff_hot | met |
 | range_high | at least 0.89 V | 0.97 V | ss_cold | met |
