@@ -45,6 +45,9 @@ xc_comp amp_out vss cparasitic c=20f
 .control
 set num_threads=1
 op
+let rest_v = v(amp_out)
+let vref_v = v(vref)
+print rest_v vref_v
 ac dec 40 0.01 1e6
 let gdb = db(v(amp_out))
 let gph = 180/pi*cph(v(amp_out))

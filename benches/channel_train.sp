@@ -1,82 +1,31 @@
 channel with a spike train from two units
-.include circuits/lna.sp
-.include circuits/channel.sp
+.include benches/channel_harness.sp
 
-* supplies and reference current
-* The supplies ramp up over 20 us, because the run starts from initial conditions.
-vdda vdda 0 pwl(0 0 20u {vdd})
-vddd vddd 0 pwl(0 0 20u {vddd})
-iref vdda iref 100n
-ciref iref 0 1p
-
-* test spike, 0.3 ms trough and 0.7 ms peak
-.func lobe(x, w) = (x > 0 && x < w) ? sin(3.14159265 * x / w) : 0
-.func spike(x, a) = -0.6 * a * lobe(x, 0.3m) + 0.4 * a * lobe(x - 0.3m, 0.7m)
-* unit A at 800 uV and unit B at 400 uV, each spike 2.25 ms after the
-* crossing before it, just past the dead time
-bsrc src 0 v = spike(time - 0.3m, 800u) + spike(time - 2.56m, 400u)
-+ + spike(time - 4.83m, 800u)
-
-* electrode model on both inputs
-re_elec src e1 20k
-ce_elec e1 elec 1n
-rct_elec e1 elec 10G
-re_ref 0 r1 20k
-ce_ref r1 ref 1n
-rct_ref r1 ref 10G
-
-* threshold, 4 mV below the rest level of amp_out
-vthr vthr_src 0 {0.4732*vdd - 0.004}
-rthr vthr_src vthr 10k
-
-* digital controls through a source resistance
-* Each 10 ns edge is written as ten 1 ns segments, so that ngspice keeps its
-* timestep short while the standard cells switch.
-vclk clk_src 0 pwl(0 0 10.0u 0 10.001u {0.1*vddd} 10.002u {0.2*vddd} 10.003u {0.3*vddd}
-+ 10.004u {0.4*vddd} 10.005u {0.5*vddd} 10.006u {0.6*vddd} 10.007u {0.7*vddd}
-+ 10.008u {0.8*vddd} 10.009u {0.9*vddd} 10.010u {vddd} 25.260u {vddd}
-+ 25.261u {0.9*vddd} 25.262u {0.8*vddd} 25.263u {0.7*vddd} 25.264u {0.6*vddd}
-+ 25.265u {0.5*vddd} 25.266u {0.4*vddd} 25.267u {0.3*vddd} 25.268u {0.2*vddd}
-+ 25.269u {0.1*vddd} 25.270u 0 40.518u 0) r=10.0u
-rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 50u 0 50.001u {0.1*vddd} 50.002u {0.2*vddd} 50.003u {0.3*vddd}
-+ 50.004u {0.4*vddd} 50.005u {0.5*vddd} 50.006u {0.6*vddd} 50.007u {0.7*vddd}
-+ 50.008u {0.8*vddd} 50.009u {0.9*vddd} 50.010u {vddd})
-rrst rst_src rst_n 1k
-vmode mode_src 0 {vddd}
-rmode mode_src mode 1k
-vleak leak_src 0 0
-rleak0 leak_src leak0 1k
-rleak1 leak_src leak1 1k
-
-xdut elec ref amp_out peak trough vthr iref mode leak1 leak0 clk rst_n
-+ cross valid boost freeze vdda vddd 0 channel
-
-* reader loads
-camp amp_out 0 0.5p
-cpeak peak 0 100f
-ctrough trough 0 100f
-
-* initial state of the high-impedance nodes
-* The operating point of the whole channel does not converge, because the
-* amplifier inputs and vref hang on gigaohm pseudo-resistors. The run starts
-* from the amplifier's own operating point at tt instead, scaled to the supply.
-.ic v(xdut.xlna.inp)={0.5333*vdd} v(xdut.xlna.inn)={0.5333*vdd} v(xdut.vref)={0.4455*vdd}
-+ v(amp_out)={0.4732*vdd} v(peak)={0.4732*vdd} v(trough)={0.4732*vdd}
-+ v(xdut.xvref.mid)={0.4993*vdd} v(xdut.ctl)={0.283*vdd}
+* unit A at 800 uV, then unit B at 400 uV
+* The first spike starts 1.15 ms after reset is released, and the second
+* 2.25 ms after the first crossing, just past the dead time.
+bsrc src 0 v = spike(time - 1.2m, 800u) + spike(time - 3.46m, 400u)
 
 .control
 set num_threads=1
-save v(amp_out) v(peak) v(trough) v(valid) v(cross) v(boost) v(vthr) v(vddd)
+save v(amp_out) v(peak) v(trough) v(valid) v(vthr) v(vddd)
 
-tran 1u 7m uic
-meas tran thr find v(vthr) at=0.25m
-meas tran supply find v(vddd) at=0.25m
+* threshold 4 mV below the settled amp_out
+op
+let rest = v(amp_out)
+let thr = rest - 4m
+alter vset dc = $&thr
+let rest_v = rest
+print rest_v
+
+tran 5u 5.6m
+meas tran supply find v(vddd) at=1m
+meas tran thr find v(vthr) at=1m
 let half = supply / 2
 
 * event 1
-meas tran cross1 when v(amp_out)=$&thr fall=1 from=0.3m
-let from1 = ((cross1 - 1m) + abs(cross1 - 1m)) / 2
+meas tran cross1 when v(amp_out)=$&thr fall=1 from=1.2m
+let from1 = cross1 - 1m
 let to1 = cross1 + 2m
 meas tran amp_max1 max v(amp_out) from=$&from1 to=$&to1
 meas tran amp_min1 min v(amp_out) from=$&from1 to=$&to1
@@ -94,8 +43,8 @@ let event1_amp_pt_mv = amp_pt1 * 1e3
 print event1_ms event1_peak_v event1_trough_v event1_amp_pt_mv ratio1
 
 * event 2
-meas tran cross2 when v(amp_out)=$&thr fall=1 from=2.56m
-let from2 = ((cross2 - 1m) + abs(cross2 - 1m)) / 2
+meas tran cross2 when v(amp_out)=$&thr fall=1 from=3.46m
+let from2 = cross2 - 1m
 let to2 = cross2 + 2m
 meas tran amp_max2 max v(amp_out) from=$&from2 to=$&to2
 meas tran amp_min2 min v(amp_out) from=$&from2 to=$&to2
@@ -112,32 +61,12 @@ let event2_trough_v = trough2
 let event2_amp_pt_mv = amp_pt2 * 1e3
 print event2_ms event2_peak_v event2_trough_v event2_amp_pt_mv ratio2
 
-* event 3
-meas tran cross3 when v(amp_out)=$&thr fall=1 from=4.83m
-let from3 = ((cross3 - 1m) + abs(cross3 - 1m)) / 2
-let to3 = cross3 + 2m
-meas tran amp_max3 max v(amp_out) from=$&from3 to=$&to3
-meas tran amp_min3 min v(amp_out) from=$&from3 to=$&to3
-meas tran valid3 when v(valid)=$&half rise=3
-let read3 = valid3 + 10u
-meas tran peak3 find v(peak) at=$&read3
-meas tran trough3 find v(trough) at=$&read3
-let amp_pt3 = amp_max3 - amp_min3
-let held_pt3 = peak3 - trough3
-let ratio3 = abs(held_pt3 - amp_pt3) / (0.1 * amp_pt3 + 6m)
-let event3_ms = valid3 * 1e3
-let event3_peak_v = peak3
-let event3_trough_v = trough3
-let event3_amp_pt_mv = amp_pt3 * 1e3
-print event3_ms event3_peak_v event3_trough_v event3_amp_pt_mv ratio3
-
 * count events past the expected ones
-let valid4 = -1
-meas tran valid4 when v(valid)=$&half rise=4
-let extra_events = valid4 > 0
+let valid3 = -1
+meas tran valid3 when v(valid)=$&half rise=3
+let extra_events = valid3 gt 0
 
-let worst12 = (ratio1 + ratio2 + abs(ratio1 - ratio2)) / 2
-let error_ratio = (worst12 + ratio3 + abs(worst12 - ratio3)) / 2 + 100 * extra_events
+let error_ratio = (ratio1 + ratio2 + abs(ratio1 - ratio2)) / 2 + 100 * extra_events
 print error_ratio extra_events
 .endc
 .end

@@ -72,22 +72,18 @@ alter vsig acmag = 0
 alter vdda acmag = 1
 ac lin 1 1e3 1e3
 let vdda_l = db(mag(v(amp_out)) + 1e-30)
-alter vdda acmag = 0
-alter vddd acmag = 1
-ac lin 1 1e3 1e3
-let vddd_l = db(mag(v(amp_out)) + 1e-30)
 
 * worse supply in each mode
+* In lfp mode the mode driver sits at vss and nothing else of the amplifier
+* is on vddd, so only vdda counts there.
 let sa = ac1.sig_s - ac2.vdda_s
 let sd = ac1.sig_s - ac3.vddd_s
 let la = ac4.sig_l - ac5.vdda_l
-let ld = ac4.sig_l - ac6.vddd_l
 let spike_db = real((sa + sd)/2 - abs(sa - sd)/2)
-let lfp_db = real((la + ld)/2 - abs(la - ld)/2)
+let lfp_db = real(la)
 let spike_vdda_db = real(sa)
 let spike_vddd_db = real(sd)
 let lfp_vdda_db = real(la)
-let lfp_vddd_db = real(ld)
-print spike_db lfp_db spike_vdda_db spike_vddd_db lfp_vdda_db lfp_vddd_db
+print spike_db lfp_db spike_vdda_db spike_vddd_db lfp_vdda_db
 .endc
 .end

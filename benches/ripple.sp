@@ -61,9 +61,8 @@ xw_iboost_trough iboost_trough 0 cparasitic c=5f
 xw_boost boost 0 cparasitic c=15f
 xw_freeze freeze 0 cparasitic c=15f
 
-* start the dc solution near the amplifier's own levels; without it the operating point
-* can fall to the state with vref near vss
-.nodeset v(vref)={0.445*vdd} v(amp_out)={0.47*vdd}
+* start the dc solution at mid-supply
+.nodeset v(vref)={0.5*vdd} v(amp_out)={0.5*vdd}
 
 .control
 set num_threads=1
