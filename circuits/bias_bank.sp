@@ -53,16 +53,16 @@ xp_top mid mid vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1
 xp_bot vss vss mid mid sg13_lv_pmos w=0.3u l=20u ng=1
 
 * pseudo-resistor bias, spike mode
-* 150/20 in ten fingers: 1000 devices of 0.15/20, two of which match one 0.15/40 pseudo-resistor
+* 640 fingers of 0.15/40: each finger is a copy of one pseudo-resistor, narrow
+* width included, so the replica stays in weak inversion and tracks it over corners
 xp_rep ctl ctl mid vdda sg13_lv_pmos w=96u l=40u ng=640
-* 0.5/200: about 1.5 nA through the replica, 1.5 pA in each of its devices
+* 0.5/20: one 10 nA unit, about 16 pA per finger for a 150 to 200 Hz lower corner
 xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 
 * pseudo-resistor bias, lfp mode
-* 1.5/200: about 4.5 nA through the replica, three times the spike-mode bias
-* the lower corner in lfp mode is set by the input gate current anyway, and with less bias
-* the operating point in lfp mode fails to converge at tt and ss cold
+* 0.15/600: about 0.3 nA, a 3 to 5 Hz corner; at ff hot the input gate current
+* through the pseudo-resistors sets the corner instead
 xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=600u ng=1
 xn_ctllt ctl cg c_ctll vss sg13_lv_nmos w=20u l=2u ng=1
 

@@ -95,6 +95,9 @@ Bias currents
    * - ``ib_comp``
      - 100 nA
      - sourced into the comparator's NMOS diode
+   * - ``ctl``
+     - 10 nA in spike mode, about 0.3 nA in LFP mode
+     - through the pseudo-resistor replica, 640 devices of 0.15/40 um
 
 Design values
 -------------
@@ -108,6 +111,15 @@ Design values
      - 112 pF input and 1 pF feedback cap_cmim on each side, 2 pF load
    * - amplifier input pair
      - PMOS 100/2 um in ten fingers
+   * - reference
+     - four-diode divider filtered by a 0.15/130 um PMOS and 20 pF, 54 to
+       313 Hz over the corners
+   * - amplifier rest level
+     - 0.5994 V at tt, 0.5695 V at ss_cold, 0.6732 V at ff_hot
+       (``ac_spike``, schematic)
+   * - spike-mode lower corner
+     - 154 Hz at tt, 185 Hz at ss_cold, 194 Hz at ff_hot (``ac_spike``,
+       schematic)
    * - detector hold
      - 3 pF cap_cmim behind a zero resistor of about 200 to 300 kOhm (rhigh)
    * - boost
@@ -122,7 +134,17 @@ The amplifier's input pair leaks picoamperes through gate tunnelling, and this
 current must flow through the pseudo-resistors. It lowers their resistance, so
 the input and feedback capacitors were scaled up tenfold to keep the lower
 corner. The input capacitors alone take about 149,000 um2, far above the plan's
-13,500 um2. The operating point of the whole channel does not converge in
-ngspice, so the channel benches start from the amplifier's own operating point
-as initial conditions. The open items, with their best figures, are listed in
-``signoff/pending`` and in the results table of ``README.md``.
+13,500 um2, and at ff_hot the LFP-mode lower corner is still 37.8 Hz.
+
+The reference is filtered at 54 to 313 Hz instead of the planned 5 Hz, which
+gives the 1 kHz supply rejection with a drop of at most 3.8 mV from the
+filter's own gate current. The settling time of the channel after power-up is
+not measured yet.
+
+The channel benches start from the converged operating point with the
+sequencer in reset. The comparator threshold must ramp up from 0 V in the
+first 20 us of those runs, because the operating point of the channel does
+not converge with the comparator near its trip point. Each whole-channel run
+takes about 10 minutes per simulated millisecond. The open items, with their
+best figures, are listed in ``signoff/pending`` and in the results table of
+``README.md``.

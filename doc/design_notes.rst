@@ -60,10 +60,12 @@ Spike-mode noise at 70 C (limit 9 uV, still missed at ff_hot)
    flicker noise at 70 C within about 3 uA. Figures from
    ``signoff sim signoff/baftrack.toml noise_spike`` at each corner.
 
-LFP lower corner (limit 10 Hz, still missed at ss_cold and ff_hot)
+LFP lower corner (limit 10 Hz, still missed at ff_hot)
    #. ctl tied to the mid-supply node: the operating point fails.
    #. 0.39 nA of pseudo-resistor bias: 18 Hz at tt, 66 Hz at ff_hot.
-   #. 4.5 nA (kept): 3.4 Hz at tt, 11.2 Hz at ss_cold, 33.3 Hz at ff_hot.
+   #. 4.5 nA: 3.4 Hz at tt, 11.2 Hz at ss_cold, 33.3 Hz at ff_hot.
+   #. About 0.3 nA into the narrow replica of the spike-mode fix below
+      (kept): 4.2 Hz at tt, 3.3 Hz at ss_cold, 37.8 Hz at ff_hot.
 
    Bias of 1.5, 3 and 6 nA either missed or lost the operating point at one
    corner. The input gate current sets a floor on the pseudo-resistor
@@ -78,18 +80,55 @@ Pseudo-resistor with a floating middle node
    A series pair of PMOS devices kept the operating point from converging at
    weak bias. Each pseudo-resistor is now one 0.15/40 um device.
 
+Reference sagged under its own gate current
+   The first ``vref_gen`` filtered the divider through a 0.15/1000 um PMOS
+   with its gate at vss. That device drew 0.4 nA (tt) to 1.2 nA (ff_hot) from
+   its channel into its gate, so ``vref`` sat 65 to 165 mV below the divider,
+   and a second DC solution with ``vref`` near vss appeared. This was the
+   cause of the amplifier's fragile operating point. The drop of a
+   strong-inversion filter device grows with the square of its length and
+   falls with the square of the filter capacitance, so the filter is now a
+   0.15/130 um PMOS with 20 pF. In a block bench with a 10 pA load on ``vref``
+   (not committed) it gave a corner of 54 Hz (ss_cold), 169 Hz (tt) and
+   313 Hz (ff_hot) and a drop of at most 3.8 mV (ff_hot), and 16.6 dB of
+   extra rejection at 1 kHz. The plan's corner under 5 Hz is not kept: with a
+   resistance low enough for a few millivolts of drop it would need hundreds
+   of picofarads, and the 1 kHz supply rejection only needs the corner well
+   below 1 kHz. ``ac_spike`` now prints the rest level: 0.5994 V at tt,
+   0.5695 V at ss_cold and 0.6732 V at ff_hot against ``vdda/2`` of 0.6,
+   0.57 and 0.66 V (``signoff sim ... ac_spike`` at each corner).
+
+Spike-mode lower corner
+   The spike mode did not high-pass (3.2 Hz at tt). Raising the replica
+   current of the old 150/20 um replica gave a corner that grew faster than
+   the current and spread widely over the corners, because the wide replica
+   ran in moderate inversion and the narrow pseudo-resistors do not share its
+   threshold. Runs of ``ac_spike`` at tt, ss_cold and ff_hot:
+
+   #. 40 nA into the wide replica: 934, 1004 and 1064 Hz.
+   #. 10 nA into the wide replica: 85, 52 and 224 Hz.
+   #. 20 nA into the wide replica: 255, 208 and 439 Hz.
+   #. 10 nA into 400 devices of 0.15/40 um: 236, 280 and 259 Hz.
+   #. 10 nA into 640 devices of 0.15/40 um (kept): 154, 185 and 194 Hz.
+
+   The LFP branch then needed far less current. About 0.9 nA (a 0.15/200 um
+   mirror) gave 10.0, 7.3 and 43 Hz, and about 0.3 nA (0.15/600 um, kept)
+   gave 4.2, 3.3 and 37.8 Hz. At ff_hot the input pair's gate current, not
+   the bias, sets the conductance of the pseudo-resistors, so ``f_low_lfp``
+   is still missed there.
+
 Operating point of the whole channel
-   The amplifier's operating point converges only through gmin stepping, and
-   adding the comparator, the detectors or the sequencer to the same netlist
-   makes every stepping method fail. The failed solutions show ``vref`` near
-   0 V and ``ctl`` near 1.1 V, which is no DC solution. Nodesets of all
-   amplifier and bias nodes, taken from the ``ac_spike`` operating point,
-   let the amplifier with the comparator converge, but not the whole channel.
-   Tighter or looser gmin, abstol, pivrel and up to 5000 DC iterations did not
-   help, nor did a plain diode in place of the cascoded reference diode. The
-   channel benches therefore start from initial conditions of the
-   high-impedance amplifier nodes (``uic``), scaled from the tt operating
-   point, and the cause is still open.
+   With the reference repaired, the analog channel converges by dynamic gmin
+   stepping at tt, but the whole channel with its sequencer still failed every
+   DC method, and the solver returned NaN on every node, also from a nodeset
+   of every analog node taken from a converged run. Cutting one connection at
+   a time showed the cause. The channel converges without the comparator's
+   link to the sequencer, and with the link when ``vthr`` is 0 V, but not
+   with ``vthr`` at 0.3 V or 4 mV under ``amp_out``. A standard-cell input on
+   the comparator output, with the comparator's input pair on, is enough to
+   break it. The channel decks therefore start the threshold at 0 V and ramp
+   it to its level within 20 us, before reset is released. The operating
+   point then converges by dynamic gmin stepping in about 15 s at tt.
 
 Detectors
 ---------
@@ -142,20 +181,39 @@ Tail current high
 Whole channel
 -------------
 
-Channel runs stop at the first event
-   Started from initial conditions with the supplies stepped to their full
-   value, the first timepoint did not converge (``trouble with node iref``),
-   because every node but the few with initial conditions starts at 0 V. The
-   supplies now ramp up over 20 us and the reference current source has 1 pF
-   of source capacitance. The runs then went through reset and the first
-   spike, but ``channel`` at tt stopped with "timestep too small" at 2.45 ms
-   and ``power`` at 2.12 ms, both near VALID and RESET of the first event,
-   where ``freeze`` and ``boost`` switch the detectors. With the charge
-   tolerance of 1e-13 removed (the simulator options above) the same run went
-   through all 5 ms, but ``amp_out`` never fell below the threshold, which is
-   set 4 mV under the tt operating point of ``ac_spike`` (0.5638 V), so no
-   event was found and the row still has no figure. Either the amplifier
-   settles elsewhere from its initial conditions or the spikes were lost;
-   ``amp_out`` was not saved in that run, so the cause is still open. The fix
-   of the amplifier's operating point should remove the initial conditions
-   and the fixed threshold together.
+Channel runs stopped or found no event
+   The first channel runs started from initial conditions with a threshold
+   fixed from the tt operating point of ``ac_spike``. ``amp_out`` settled
+   elsewhere over tens of milliseconds, so at tt and ff_hot no crossing was
+   found, and at ss_cold the run stopped with "timestep too small". The decks
+   now start from the operating point and set the threshold from their own
+   ``amp_out``.
+
+Integration through the first crossing
+   From the operating point, every setting tried except backward Euler at
+   reltol 1e-4 stopped with "timestep too small" within a few nanoseconds of
+   the first crossing (at 364 us in a short test run with the spike at
+   0.3 ms): second-order Gear at reltol 1e-3, 3e-4 and 1e-4, backward Euler
+   at 1e-3 and 3e-4, and Gear at 1e-3 with itl4=50, abstol 1e-15 or 1e-10,
+   gmin 1e-12, chgtol 1e-16, or 1 pF and 10 pF on ``iref``. A run that
+   switched to backward Euler at 1e-4 with ``stop`` and ``resume`` 3 us before
+   the crossing still stopped at the same time point. The
+   same run passed the crossing with the detectors held in boost, and failed
+   with an ideal crossing edge driving the sequencer, so the failure needs
+   the sequencer's cells and the detectors' boost switches together. Clock
+   edges from a pulse source stop the sequencer alone in the same way, while
+   ten 1 ns segments per edge carry it through.
+
+   Backward Euler at reltol 1e-4 runs at about 10 minutes per simulated
+   millisecond at tt, and the sequencer alone takes about 85 % of it
+   (0.7 ms of the sequencer alone: 394 s and 10,530 time points). The
+   channel decks therefore keep the simulator options of the other benches,
+   limit the step to 5 us, and use records no longer than their events: 5.7
+   and 5.6 ms for ``channel`` and ``channel_train`` (two spikes, the second
+   2.25 ms after the first crossing) and 3 ms for ``power``.
+
+Event count never checked
+   The line ``let extra_events = valid3 > 0`` in the channel decks was read
+   by ngspice as ``let extra_events = valid3`` with its output redirected to
+   a file named ``0``, so a third event was never counted. The decks now use
+   ``gt``.

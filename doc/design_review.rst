@@ -138,3 +138,107 @@ Sequencer cases
        crossing until ``valid`` ends.
      - ``detector_loop`` to boost plus code 3; ``channel`` at a nonzero code is
        still to come (``signoff/pending``)
+
+Findings on the first landing
+-----------------------------
+
+The first landing was reviewed again by reading every netlist, bench and run
+log, with short runs to confirm the worst cases. The table gives each finding
+with the state of its fix. A finding marked open is listed in
+``signoff/pending`` under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Gate tunnelling of the 200 um2 input pair drove the input capacitors to
+       112 pF (about 149,000 um2 of MIM). With a 200 pF electrode the gain at
+       tt falls from 40.18 to 37.28 dB.
+     - area, gain across electrodes, ``f_low_lfp``
+     - Open. The input pair is still the 100/2 um device and the capacitors
+       are unchanged.
+     - not yet covered (``review-R10`` in ``signoff/pending``)
+   * - R11
+     - The spike mode did not high-pass: its lower corner was 3.2 Hz at tt and
+       2.1 Hz at ss_cold, so a local field potential reached the threshold.
+     - the channel's function, ``channel``
+     - The pseudo-resistor bias is now a replica of 640 narrow 0.15/40 um
+       devices fed with 10 nA in spike mode and about 0.3 nA in LFP mode. The
+       wide 150/20 um replica ran in moderate inversion and did not track the
+       narrow pseudo-resistors.
+     - ``ac_spike`` and ``ac_lfp`` at every corner (``f_low_hz``)
+   * - R12
+     - ``vref`` sat 65 to 165 mV below its divider, because the 0.15/1000 um
+       filter device drew 0.4 to 1.2 nA into its own gate. This was the cause of
+       the failed operating point of the amplifier.
+     - ``amp_out`` near mid-supply, every bench's operating point
+     - The filter is a 0.15/130 um PMOS in strong inversion with 20 pF. Its own
+       gate current drops at most 3.8 mV (ff_hot), and the corner lies between
+       54 and 313 Hz.
+     - ``ac_spike`` prints ``rest_v``; ``psrr``
+   * - R13
+     - The channel runs started from initial conditions with a threshold fixed
+       from the tt operating point, while the amplifier settled over tens of
+       milliseconds, so no event was found.
+     - ``channel``, ``channel_typical``, CI time
+     - The channel decks start from the converged operating point with the
+       sequencer in reset and boost asserted, set ``vthr`` 4 mV below their own
+       settled ``amp_out``, and start the first spike 1.15 ms after reset is
+       released. The threshold ramps from 0 V during the first 20 us, because
+       the operating point does not converge with the comparator near its trip
+       point.
+     - ``channel`` at every corner, ``channel_typical``, ``power``
+   * - R14
+     - ``detect`` at ss_cold and in 9 of 20 seeds measured an amplifier that had
+       not settled.
+     - ``pt_150``, ``pt_800`` and the mismatch rows unproven
+     - Open. The settling checks are not in ``detect``, ``coupling`` and
+       ``ripple`` yet. The operating point of the amplifier now converges
+       without the transient fallback at tt (R12).
+     - not yet covered (``review-R14``)
+   * - R15
+     - The leak codes never reach the holds while ``boost`` is low.
+     - the programmable leak
+     - Open.
+     - not yet covered (``review-R15``)
+   * - R16
+     - ``detector_loop`` skips 3 nA and 10 nA, where the peak loop has 46.2 and
+       43.3 degrees at ff_hot, and scores a missing crossing as 90 degrees.
+     - ``peak_phase_margin``
+     - Open.
+     - not yet covered (``review-R16``)
+   * - R17
+     - The amplifier benches load ``amp_out`` with 60 fF instead of the
+       detector and comparator input devices.
+     - margin of ``f_high_spike``
+     - Open.
+     - not yet covered (``review-R17``)
+   * - R18
+     - 20 mV of 100 kHz supply ripple moved the held peak-to-trough by 117 mV
+       at tt.
+     - the channel beside switching logic
+     - The gigaohm ``vref`` node of R12 is gone. The ``ripple`` figures of the
+       repaired amplifier are in the results table.
+     - ``ripple`` at every corner
+   * - R19
+     - CI took 50 minutes and 200 minutes of CPU time on a clean clone.
+     - CI
+     - Open. The channel runs now start from their operating point, but only
+       backward-Euler integration at reltol 1e-4 passes the first crossing, at
+       about 10 minutes per simulated millisecond.
+     - ``.ci/run`` wall time in the README (``review-R19``)
+   * - R20
+     - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the
+       amplifier is on ``vddd``. CAPTURE ends 1.953 to 1.984 ms after the
+       crossing.
+     - low
+     - ``psrr`` no longer computes a ``vddd`` figure in LFP mode. The window
+       length is open.
+     - ``psrr``; ``channel`` prints ``window1_ms`` and ``window2_ms``
+       (``review-R20``)
