@@ -31,11 +31,18 @@ xm9 d8 d8 vss vss sg13_lv_nmos w=1u l=2u
 * 1/2: sink, 1:1 with xm9
 xm7 o2 d8 vss vss sg13_lv_nmos w=1u l=2u
 
-* output inverter
-* 0.5/0.5: long channel limits the crowbar current while o2 moves
-xmn out o2 vss vss sg13_lv_nmos w=0.5u l=0.5u
-* 1/0.5: about balanced with xmn
-xmp out o2 vdda vdda sg13_lv_pmos w=1u l=0.5u
+* output Schmitt trigger
+* o2 slews for microseconds near its trip point, and a plain inverter then hands
+* the logic a slow edge on cross. The feedback pair makes the output regenerate,
+* so cross switches in nanoseconds and cannot chatter on noise at o2.
+* 0.5/0.5 and 1/0.5: stacks of the old output inverter, long to limit the crowbar current
+xmn1 out o2 sn vss sg13_lv_nmos w=0.5u l=0.5u
+xmn2 sn o2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmp1 out o2 sp vdda sg13_lv_pmos w=1u l=0.5u
+xmp2 sp o2 vdda vdda sg13_lv_pmos w=1u l=0.5u
+* 0.3/0.5: feedback, weaker than the stacks for a hysteresis of tens of mV at o2
+xmnf vdda out sn vss sg13_lv_nmos w=0.3u l=0.5u
+xmpf vss out sp vdda sg13_lv_pmos w=0.3u l=0.5u
 
 * wire loads
 xcw_o1 o1 vss cparasitic c=5f

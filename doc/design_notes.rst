@@ -128,7 +128,15 @@ Operating point of the whole channel
    the comparator output, with the comparator's input pair on, is enough to
    break it. The channel decks therefore start the threshold at 0 V and ramp
    it to its level within 20 us, before reset is released. The operating
-   point then converges by dynamic gmin stepping in about 15 s at tt.
+   point then converges by dynamic gmin stepping in about 15 s at tt and
+   ff_hot.
+
+   At ss_cold it still fails, so ``channel`` has no figure there. The analog
+   channel without the sequencer converges at ss_cold, but with the sequencer
+   every method fails, also with the sequencer's ``cross`` input tied to an
+   ideal source, with its ``boost`` and ``freeze`` outputs cut from the
+   detectors, and with nodesets at mid-supply on the amplifier and hold
+   nodes. The cause is still open.
 
 Detectors
 ---------
