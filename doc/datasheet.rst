@@ -124,6 +124,10 @@ Design values
      - 3 pF cap_cmim behind a zero resistor of about 200 to 300 kOhm (rhigh)
    * - boost
      - 10 nA, which slews a hold by 320 mV within RESET at every corner
+   * - comparator
+     - NMOS 16/2 um input pair, common-source second stage, Schmitt-trigger
+       output, 0.87 to 0.99 us for 5 mV of overdrive (``comparator``,
+       schematic)
    * - sequencer
      - 23 flops and about 85 gates of the sg13g2 library, clock pins buffered
 

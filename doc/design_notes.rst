@@ -210,7 +210,9 @@ Integration through the first crossing
    with an ideal crossing edge driving the sequencer, so the failure needs
    the sequencer's cells and the detectors' boost switches together. Clock
    edges from a pulse source stop the sequencer alone in the same way, while
-   ten 1 ns segments per edge carry it through.
+   ten 1 ns segments per edge carry it through. With the Schmitt-trigger
+   comparator output described below, Gear at reltol 1e-3 still stops at the
+   first crossing (0.5215 ms in a short ``power`` run at tt).
 
    Backward Euler at reltol 1e-4 runs at about 10 minutes per simulated
    millisecond at tt, and the sequencer alone takes about 85 % of it
@@ -219,6 +221,20 @@ Integration through the first crossing
    limit the step to 5 us, and use records no longer than their events: 5.7
    and 5.6 ms for ``channel`` and ``channel_train`` (two spikes, the second
    2.25 ms after the first crossing) and 3 ms for ``power``.
+
+Slow comparator edge stopped the runs
+   With backward Euler at reltol 1e-4 the first clean-clone runs from the
+   operating point passed the first crossing and then stopped with "timestep
+   too small" when ``cross`` fell again as ``amp_out`` rose back above the
+   threshold: ``power`` at 0.796 ms, ``channel_train`` at 1.498 ms,
+   ``channel`` at 2.05 ms (ff_hot) and 2.85 ms (tt). The comparator's plain
+   output inverter followed ``o2``, which slews for microseconds near its trip
+   point, so the sequencer's input buffer and the clock pin of the crossing
+   latch saw an edge of microseconds. The output stage is now a Schmitt
+   trigger, which regenerates and switches ``cross`` in nanoseconds. A short
+   ``power`` run to 0.95 ms at tt then passed the falling edge. The delay for
+   5 mV of overdrive rose from 0.75 to 0.84 us to 0.87 to 0.99 us
+   (``comparator`` at each corner).
 
 Event count never checked
    The line ``let extra_events = valid3 > 0`` in the channel decks was read
