@@ -6,8 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+# Rectifier current drawn at the hold with boost low, then boost without and with leak code 3
 CURRENTS = [("3 pA", "3p", 0, 0), ("30 pA", "30p", 0, 0), ("0.3 nA", "0.3n", 0, 0),
-            ("1 nA", "1n", 0, 0), ("boost", "0", 1, 0), ("boost and leak code 3", "0", 1, 1)]
+            ("1 nA", "1n", 0, 0), ("3 nA", "3n", 0, 0), ("10 nA", "10n", 0, 0),
+            ("boost", "0", 1, 0), ("boost and leak code 3", "0", 1, 1)]
 
 
 def probe_copy(netlist, name):
@@ -94,12 +96,16 @@ let vddd_value = v(vddd)
 set high = $&vddd_value
 """]
     plot = 0
+    boost_now, leak_now = 0, 0
     for index, (name, current, boost, leak) in enumerate(CURRENTS):
         text.append(f"\n* {name}")
-        if index == 4:
-            text.append("alter vboost dc = $high")
-        if index == 5:
-            text.append("alter vleak0 dc = $high\nalter vleak1 dc = $high")
+        if boost != boost_now:
+            text.append(f"alter vboost dc = {'$high' if boost else '0'}")
+            boost_now = boost
+        if leak != leak_now:
+            level = "$high" if leak else "0"
+            text.append(f"alter vleak0 dc = {level}\nalter vleak1 dc = {level}")
+            leak_now = leak
         text.append(f"alter iset_peak dc = {current}\nalter iset_trough dc = {current}")
         # voltage injection, then current injection
         text.append("alter vinj_p acmag = 1\nalter vinj_t acmag = 1\nalter iinj_p acmag = 0\nalter iinj_t acmag = 0")
@@ -122,9 +128,9 @@ if peak_gain_{side} > 1
   meas ac pc_{side} find phase_{side} at=fc_{side}
   let pm_{side} = 180 + pc_{side}
 else
-  echo "note: no unity crossing on side {side} at {name}, the rectifier is off, margin taken as 90 deg"
+  echo "note: no unity-gain crossing on side {side} at {name}, the loop is open there, scored as a failure at 0 deg"
   let fc_{side} = 0
-  let pm_{side} = 90
+  let pm_{side} = 0
 end
 set pm_{side}{index} = $&pm_{side}""")
         text.append("print fc_p pm_p fc_t pm_t")

@@ -44,10 +44,12 @@ xcw_gate gate vss cparasitic c=10f
 * rectifier pair
 * The outer gate is shifted down by a follower. The amplifier output only reaches about
 * 0.1 V without a large input error, where a bare lv nmos still conducts hundreds of pA.
-* 0.3/1: follower, about 0.2 V of shift at 10 nA
-xmn_shift vdda gate gshift vss sg13_lv_nmos w=0.3u l=1u
-* 0.2/4: 10 nA follower bias
-xmn_shiftbias gshift nbias vss vss sg13_lv_nmos w=0.2u l=4u
+* 1.2/1: follower, about 0.2 V of shift at 40 nA
+* 40 nA puts the follower pole on gshift above 4 MHz at ss cold, past the loop's
+* 1 MHz crossing at 10 nA of rectifier current
+xmn_shift vdda gate gshift vss sg13_lv_nmos w=1.2u l=1u
+* 0.8/4: 40 nA follower bias
+xmn_shiftbias gshift nbias vss vss sg13_lv_nmos w=0.8u l=4u
 * 0.15/20: weak, for a low off current at ff hot
 xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=20u
 * 0.15/2: small gate and overlap on the drain
@@ -121,8 +123,10 @@ xmp_l3en2 l3y leak1b l3x vdda sg13_lv_pmos w=0.3u l=0.5u
 xmp_l3 l3x ileak vdda vdda sg13_lv_pmos w=0.45u l=4u
 
 * hold
-* 0.5/110 rhigh, about 300 kohm: the loop zero with the hold capacitor
-xr_zero drain hold vss rhigh w=0.5u l=110u
+* 0.5/45 rhigh, about 125 kohm: the loop zero with the hold capacitor; short enough that
+* the pole of this resistor with the 0.5 pF of sensing gates on the drain stays above the
+* 1 MHz crossing at 10 nA of rectifier current
+xr_zero drain hold vss rhigh w=0.5u l=45u
 * 44.72/44.72: 3 pF
 xc_hold hold vss cap_cmim w=44.72u l=44.72u
 xcw_hold hold vss cparasitic c=10f

@@ -167,6 +167,32 @@ Trough undershoot
    0.1 V, and the hold undershot by 4 to 10 mV. A follower shift on the outer
    gate fixes it.
 
+Loop margin at high rectifier current
+   With the sweep extended to 3 nA and 10 nA and a missing unity-gain
+   crossing scored as a failure (``detector_loop``), the trough loop had
+   26.7 degrees at 10 nA at tt and 4.9 degrees at ss_cold, with the crossing
+   near 1 MHz. There the 300 kohm zero resistor and the 0.5 pF of sensing
+   gates on the rectifier drain make a pole, and the 10 nA shift follower a
+   second one. Attempts, worst of the three corners at 10 nA:
+
+   1. follower at 40 nA with a four times wider device: 14.3 degrees
+      (ss_cold)
+   2. and the zero resistor at 0.5/55 um: 43.2 degrees (ss_cold); at
+      0.5/30 um: 38.8 degrees (ff_hot); at 0.5/40 um: 44.0 degrees (ff_hot)
+   3. and the zero resistor at 0.5/45 um, about 125 kohm: 46.2 degrees
+      (ff_hot), 47.3 (ss_cold), 49.5 (tt), kept
+
+   ``detect`` at tt with the new trough detector gave pt_150 0.168, pt_800
+   0.013, and 0.407 and 0.289 over the 20 seeds.
+
+   The peak loop is still missed. At ff_hot it has no unity-gain crossing at
+   3 pA, where the rectifier's own off current exceeds the set current, and
+   43.3 degrees at 10 nA (48.1 at ss_cold, 52.1 at tt). Its zero resistor
+   moves the two corners against each other: at 0.5/60 um ff_hot fell to
+   37.9 degrees, at 0.5/50 um to 33.4; at 0.5/100 um ff_hot rose to 48.4 but
+   ss_cold fell to 37.1, and at 0.5/130 um to 23.9. The resistor stays at
+   0.5/75 um, and ``peak_phase_margin`` stays in ``signoff/pending``.
+
 Guard current
    A fixed 2 nA guard source gave a dead zone and a snap of the middle node at
    turn-on that stopped the simulation. An off-current-scaled limiter replaces
@@ -235,6 +261,62 @@ Slow comparator edge stopped the runs
    ``power`` run to 0.95 ms at tt then passed the falling edge. The delay for
    5 mV of overdrive rose from 0.75 to 0.84 us to 0.87 to 0.99 us
    (``comparator`` at each corner).
+
+Runs stop during CAPTURE
+   With the Schmitt-trigger output every whole-channel run passed both edges
+   of its first crossing, but then stopped with "timestep too small" at a
+   clock edge in CAPTURE, 0.8 to 1.6 ms after the crossing: ``channel`` at
+   2.055 ms (tt) and 2.116 ms (ff_hot), ``channel_train`` at 2.116 ms and
+   ``power`` at 2.177 ms (clean-clone ``.ci/run``). A short channel run at tt
+   with an 800 uV spike at 0.3 ms, which wrote the sequencer's state, stopped
+   the same way at 1.933 ms, on the rising clock edge of count 49 in CAPTURE.
+   Nothing in the channel was out of place there: ``amp_out`` 0.592 V,
+   ``vref`` 0.599 V, both holds steady, the count advancing once a cycle.
+
+   The same run shows a second crossing of the threshold during CAPTURE. The
+   spike-mode high-pass makes ``amp_out`` undershoot its rest level by 11 mV
+   about 1 ms after the spike, so ``cross`` rises again at 1.3 ms and stays
+   high to the end of CAPTURE. The crossing latch is held clear during
+   CAPTURE, so this does not start an event, but a threshold 4 mV below rest
+   sits inside the undershoot of a large spike.
+
+Standard cells stop ngspice at clock edges
+   The stops do not need the analog blocks. The sequencer alone
+   (``build/logic/sequencer.spice`` at tt, a 32.768 kHz clock with 10 ns
+   edges, reset released at 50 us, one crossing from 100 to 160 us, a 3 ms
+   record) stopped with "timestep too small" under every setting that was
+   tried. Each line gives the setting and where the run stopped:
+
+   - the project's options (backward Euler, reltol 1e-4, gmin 1e-14): 86 us;
+     ngspice's defaults (trapezoidal, reltol 1e-3, gmin 1e-12): 56 us
+   - gmin 1e-12, 1e-10: 239 us, 56 us; reltol 1e-2: 50 us
+   - second-order Gear at reltol 1e-3: 102 us; with itl4 100 or 500: 102 us,
+     117 us; backward Euler with itl4 100 or 500: 86 us, 117 us
+   - a maximum step of 20 ns, 100 ns or 1 us, with either method: 56 to
+     269 us
+   - trtol 1, 100 or 1e4: 2.05 ms, 56 us, 330 us; chgtol 1e-12: 56 us;
+     vntol 1e-4 with abstol 1e-9: 56 us
+   - cshunt 1e-17, 1e-16, 1e-15 F: 605 us, 147 us, 254 us
+   - 1 fF on every net between cells: 239 us; 1 fF on every internal node
+     of each flop: 407 us
+   - flops mapped to ``sg13g2_dfrbp_1`` instead of ``sg13g2_dfrbpq_1``:
+     86 us; the tie cell replaced by the supply: 117 us; ideal sources
+     without their 1 kohm: 147 us
+   - each clock edge written as ten 1 ns segments, as the decks do: 2.60 ms
+
+   In the whole channel KLU, pivrel 0.1, pivtol 1e-20, rshunt 1e12 and
+   abstol 1e-11 stopped as well (56 to 239 us with a 10 ns clock edge).
+   A ring of 23 ``sg13g2_dfrbpq_1`` stopped at 971 us; the same ring ran
+   5 ms without a stop with ``sg13g2_dfrbp_1`` or with 1 fF on each flop's
+   internal nodes, and a single flop ran 1 ms, so the stops grow with the
+   amount of logic and come without a pattern in time. The node that ngspice
+   names (``rst_n``, ``iref``, ``e1``) is only the first node in its list
+   that failed to converge, and it moves when the netlist order changes.
+
+   The cause is not found, and no setting tried carries the sequencer
+   through the 5.6 ms of ``channel_train``. ``channel``, ``channel_typical``
+   and ``power`` therefore have no figure, and they stay in
+   ``signoff/pending`` with this record.
 
 Event count never checked
    The line ``let extra_events = valid3 > 0`` in the channel decks was read

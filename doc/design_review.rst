@@ -193,7 +193,11 @@ with the state of its fix. A finding marked open is listed in
        released. The threshold ramps from 0 V during the first 20 us, because
        the operating point does not converge with the comparator near its trip
        point.
-     - ``channel`` at every corner, ``channel_typical``, ``power``
+     - ``channel`` at every corner, ``channel_typical``, ``power``. These
+       runs now start and pass the first crossing, but stop with "timestep
+       too small" during CAPTURE, and at ss_cold the operating point of the
+       channel still fails, so none of them gives a figure yet (listed under
+       the rows in ``signoff/pending``).
    * - R14
      - ``detect`` at ss_cold and in 9 of 20 seeds measured an amplifier that had
        not settled.
@@ -211,8 +215,15 @@ with the state of its fix. A finding marked open is listed in
      - ``detector_loop`` skips 3 nA and 10 nA, where the peak loop has 46.2 and
        43.3 degrees at ff_hot, and scores a missing crossing as 90 degrees.
      - ``peak_phase_margin``
-     - Open.
-     - not yet covered (``review-R16``)
+     - Partly fixed. The sweep now holds 3 pA, 30 pA, 0.3 nA, 1 nA, 3 nA,
+       10 nA, boost, and boost with leak code 3, and a point without a
+       unity-gain crossing scores 0 degrees, a failure. It showed the trough
+       loop at 4.9 to 26.7 degrees at 10 nA; a 40 nA shift follower and a
+       125 kohm zero resistor give it 46.2 degrees at worst. The peak loop is
+       open at 3 pA at ff_hot and has 43.3 degrees at 10 nA there; its margin
+       is open.
+     - ``detector_loop`` at every corner; ``peak_phase_margin`` and
+       ``trough_phase_margin`` are listed in ``signoff/pending``
    * - R17
      - The amplifier benches load ``amp_out`` with 60 fF instead of the
        detector and comparator input devices.
@@ -231,7 +242,9 @@ with the state of its fix. A finding marked open is listed in
      - CI
      - Open. The channel runs now start from their operating point, but only
        backward-Euler integration at reltol 1e-4 passes the first crossing, at
-       about 10 minutes per simulated millisecond.
+       about 10 minutes per simulated millisecond, and the sequencer's standard
+       cells stop every setting that was tried within 2.6 ms (design notes,
+       "Standard cells stop ngspice at clock edges").
      - ``.ci/run`` wall time in the README (``review-R19``)
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the

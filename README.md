@@ -31,39 +31,38 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-All figures are schematic simulations from `signoff run signoff/baftrack.toml`
-(the run that `.ci/run` makes), at the worst corner over tt, ss_cold and ff_hot
-unless the row says otherwise. The rows `channel` and `channel_typical` have no
-figure yet. With a charge tolerance of 1e-13 (since removed) their runs stopped
-at the first event, and without it `channel` at tt ran its 5 ms but found no
-crossing of the fixed threshold. `power` is from the same whole-channel
-netlist, started from the same initial conditions, and ran its 5 ms. No block is drawn yet, so no row comes from an
-extracted layout, and no row comes from the model, which is not built yet.
+All figures are schematic simulations from the clean-clone run of `.ci/run`
+(`signoff run signoff/baftrack.toml`), at the worst corner over tt, ss_cold and
+ff_hot unless the row says otherwise. No block is drawn yet, so no row comes
+from an extracted layout, and no row comes from the model, which is not built
+yet. That run took 30 minutes on 8 cores and 135 minutes of CPU time, and it
+ended SIGNOFF OPEN: every row that it did not meet is listed in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| gain_spike | 39 to 41 dB | 40.18 dB (40.12 to 40.18) | tt | met |
-| f_low_spike | at most 300 Hz | 85.4 Hz | ff_hot | met |
-| f_high_spike | at least 7 kHz | 9.98 kHz | ff_hot | met |
-| f_low_lfp | at most 10 Hz | 33.3 Hz (11.2 Hz at ss_cold) | ff_hot | pending |
-| f_high_lfp | at least 150 Hz | 2.12 kHz | tt | met |
-| noise_spike | at most 9 uV | 10.04 uV | ff_hot | pending |
-| psrr_spike | at least 50 dB | 61.1 dB | ff_hot | met |
-| psrr_spike_mismatch | at least 50 dB, 20 seeds | 15.2 dB (6 seeds lose the operating point) | tt | pending |
-| psrr_lfp | at least 50 dB | 65.7 dB | ff_hot | met |
-| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 23.0 dB (1 seed loses the operating point) | tt | pending |
-| pt_150 | at most 1 | 0.775 | ff_hot | met, see note |
-| pt_800 | at most 1 | 0.166 | ff_hot | met, see note |
-| pt_150_mismatch | at most 1, 20 seeds | 0.599 | tt | met, see note |
-| pt_800_mismatch | at most 1, 20 seeds | 0.983 | tt | met, see note |
-| coupling | at most 3 mV | 20.4 mV (0.52 mV at tt) | ss_cold | pending |
+| gain_spike | 39 to 41 dB | 40.05 to 40.14 dB | all | met |
+| f_low_spike | at most 300 Hz | 192.5 Hz (153.6 Hz at tt) | ff_hot | met |
+| f_high_spike | at least 7 kHz | 10.10 kHz | ff_hot | met |
+| f_low_lfp | at most 10 Hz | 37.8 Hz (4.2 Hz at tt, 3.3 Hz at ss_cold) | ff_hot | pending |
+| f_high_lfp | at least 150 Hz | 2.11 kHz | ss_cold | met |
+| noise_spike | at most 9 uV | 10.07 uV | ff_hot | pending |
+| psrr_spike | at least 50 dB | 55.1 dB | ff_hot | met |
+| psrr_spike_mismatch | at least 50 dB, 20 seeds | 61.8 dB | tt | met |
+| psrr_lfp | at least 50 dB | 55.5 dB | ff_hot | met |
+| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 63.3 dB | tt | met |
+| pt_150 | at most 1 | 0.754 | ff_hot | met |
+| pt_800 | at most 1 | 0.166 | ff_hot | met |
+| pt_150_mismatch | at most 1, 20 seeds | 0.381 | tt | met |
+| pt_800_mismatch | at most 1, 20 seeds | 0.310 | tt | met |
+| coupling | at most 3 mV | 0.56 mV | ff_hot | met |
 | range_low | at most 0.25 V | 0.162 V | ff_hot | met |
 | range_high | at least 0.89 V | 0.97 V | ss_cold | met |
-| comparator_delay | at most 20 us | 0.84 us | ss_cold | met |
-| power | at most 12 uW | 5.86 uW (4.85 uA from vdda with iref, 0.035 uA from vddd) | tt | met |
-| channel_typical | at most 1 | no figure: the run stopped at 2.60 ms | tt | pending |
-| channel | at most 1 | no figure: the run stopped at 2.45 ms, and without the tighter charge tolerance it found no crossing | tt | pending |
-| lna_phase_margin | at least 45 deg | no value at ss_cold (90.4 deg at tt) | ss_cold | pending |
+| comparator_delay | at most 20 us | 0.99 us | ss_cold | met |
+| power | at most 12 uW | no figure: the run stops at 2.177 ms | tt | pending |
+| channel_typical | at most 1 | no figure: the run stops at 2.116 ms | tt | pending |
+| channel | at most 1 | no figure: the runs stop at 2.055 ms (tt) and 2.116 ms (ff_hot), no operating point at ss_cold | all | pending |
+| lna_phase_margin | at least 45 deg | 90.4 deg | tt | met |
 | peak_phase_margin | at least 45 deg | 54.2 deg | ff_hot | met |
 | trough_phase_margin | at least 45 deg | 85.0 deg | tt | met |
 | model_agreement | at most 5 % | not built | tt | pending |
@@ -72,16 +71,19 @@ extracted layout, and no row comes from the model, which is not built yet.
 | logic_setup_slack | at least 0 ns | not built | tt | pending |
 | logic_hold_slack | at least 0 ns | not built | tt | pending |
 | logic_route | 0 violations | not built | tt | pending |
-| ripple (stretch) | at most 2 mV | 117 mV (0.53 mV at ff_hot) | tt | missed, gates nothing |
+| ripple (stretch) | at most 2 mV | 4.17 mV (0.38 mV at best) | ss_cold | missed, gates nothing |
 | noise_lfp (stretch) | at most 5 uV | 8.57 uV | ff_hot | missed, gates nothing |
 
-The detector rows are met, but at ss_cold and in several mismatch seeds the
-operating point of the `detect` bench converged only through ngspice's
-transient fallback, which signoff notes, so those figures can rest on a node
-that has not settled. The same weakness of the amplifier's operating point
-makes `coupling` and `ripple` fail where it is lost, and it is the first item
-to fix. The planted fault (`tests/faults/half_feedback_cap.patch`, the
-feedback capacitor at half its area) is caught by `gain_spike` at 46.0 dB.
+The amplifier rests at `vdda/2` within 13 mV at every corner (`rest_v` of
+`ac_spike`), and the operating point of every bench but the whole channel
+at ss_cold now converges by gmin stepping without the transient fallback. The
+whole-channel runs (`channel`, `channel_train`, `power`) start from the
+converged operating point and pass the first crossing, but stop with
+"timestep too small" at a clock edge during CAPTURE, and at ss_cold the
+channel's operating point with the sequencer does not converge. The design
+notes give what was tried. The planted fault
+(`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half its
+area) is caught by `gain_spike`.
 
 ## Use
 
