@@ -183,7 +183,10 @@ Loop margin at high rectifier current
       (ff_hot), 47.3 (ss_cold), 49.5 (tt), kept
 
    ``detect`` at tt with the new trough detector gave pt_150 0.168, pt_800
-   0.013, and 0.407 and 0.289 over the 20 seeds.
+   0.013, and 0.407 and 0.289 over the 20 seeds. In the clean-clone
+   ``.ci/run`` that followed, pt_150 at ff_hot rose from 0.754 to 0.912,
+   still within its limit of 1 but with less room; the cause of the rise
+   was not examined.
 
    The peak loop is still missed. At ff_hot it has no unity-gain crossing at
    3 pA, where the rectifier's own off current exceeds the set current, and

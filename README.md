@@ -35,9 +35,9 @@ All figures are schematic simulations from the clean-clone run of `.ci/run`
 (`signoff run signoff/baftrack.toml`), at the worst corner over tt, ss_cold and
 ff_hot unless the row says otherwise. No block is drawn yet, so no row comes
 from an extracted layout, and no row comes from the model, which is not built
-yet. That run took 30 minutes on 8 cores and 135 minutes of CPU time, and it
-ended SIGNOFF OPEN: every row that it did not meet is listed in
-`signoff/pending`.
+yet. That run took 25.5 minutes on 8 cores and 121 minutes of CPU time, and it
+ended SIGNOFF OPEN (18 of 30 rows met): every row that it did not meet is
+listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -51,39 +51,43 @@ ended SIGNOFF OPEN: every row that it did not meet is listed in
 | psrr_spike_mismatch | at least 50 dB, 20 seeds | 61.8 dB | tt | met |
 | psrr_lfp | at least 50 dB | 55.5 dB | ff_hot | met |
 | psrr_lfp_mismatch | at least 50 dB, 20 seeds | 63.3 dB | tt | met |
-| pt_150 | at most 1 | 0.754 | ff_hot | met |
-| pt_800 | at most 1 | 0.166 | ff_hot | met |
-| pt_150_mismatch | at most 1, 20 seeds | 0.381 | tt | met |
-| pt_800_mismatch | at most 1, 20 seeds | 0.310 | tt | met |
+| pt_150 | at most 1 | 0.912 | ff_hot | met |
+| pt_800 | at most 1 | 0.233 | ff_hot | met |
+| pt_150_mismatch | at most 1, 20 seeds | 0.407 | tt | met |
+| pt_800_mismatch | at most 1, 20 seeds | 0.289 | tt | met |
 | coupling | at most 3 mV | 0.56 mV | ff_hot | met |
 | range_low | at most 0.25 V | 0.162 V | ff_hot | met |
 | range_high | at least 0.89 V | 0.97 V | ss_cold | met |
 | comparator_delay | at most 20 us | 0.99 us | ss_cold | met |
-| power | at most 12 uW | no figure: the run stops at 2.177 ms | tt | pending |
-| channel_typical | at most 1 | no figure: the run stops at 2.116 ms | tt | pending |
-| channel | at most 1 | no figure: the runs stop at 2.055 ms (tt) and 2.116 ms (ff_hot), no operating point at ss_cold | all | pending |
+| power | at most 12 uW | no figure: the run stops at 2.055 ms | tt | pending |
+| channel_typical | at most 1 | no figure: the run stops at 1.994 ms | tt | pending |
+| channel | at most 1 | no figure: the runs stop at 2.116 ms (tt) and 1.994 ms (ff_hot), no operating point at ss_cold | all | pending |
 | lna_phase_margin | at least 45 deg | 90.4 deg | tt | met |
-| peak_phase_margin | at least 45 deg | 54.2 deg | ff_hot | met |
-| trough_phase_margin | at least 45 deg | 85.0 deg | tt | met |
+| peak_phase_margin | at least 45 deg | 0 deg: no unity-gain crossing at 3 pA (43.3 deg at 10 nA) | ff_hot | pending |
+| trough_phase_margin | at least 45 deg | 46.2 deg (at 10 nA) | ff_hot | met |
 | model_agreement | at most 5 % | not built | tt | pending |
 | logic_bench | 0 failures | not built | tt | pending |
 | logic_reset | 0 unknowns | not built | tt | pending |
 | logic_setup_slack | at least 0 ns | not built | tt | pending |
 | logic_hold_slack | at least 0 ns | not built | tt | pending |
 | logic_route | 0 violations | not built | tt | pending |
-| ripple (stretch) | at most 2 mV | 4.17 mV (0.38 mV at best) | ss_cold | missed, gates nothing |
+| ripple (stretch) | at most 2 mV | 4.14 mV (0.35 mV at best) | ss_cold | missed, gates nothing |
 | noise_lfp (stretch) | at most 5 uV | 8.57 uV | ff_hot | missed, gates nothing |
 
 The amplifier rests at `vdda/2` within 13 mV at every corner (`rest_v` of
 `ac_spike`), and the operating point of every bench but the whole channel
-at ss_cold now converges by gmin stepping without the transient fallback. The
+at ss_cold converges by gmin stepping without the transient fallback. The
 whole-channel runs (`channel`, `channel_train`, `power`) start from the
 converged operating point and pass the first crossing, but stop with
-"timestep too small" at a clock edge during CAPTURE, and at ss_cold the
-channel's operating point with the sequencer does not converge. The design
-notes give what was tried. The planted fault
-(`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half its
-area) is caught by `gain_spike`.
+"timestep too small" at a clock edge during CAPTURE, at a point that moves
+from run to run, and at ss_cold the channel's operating point with the
+sequencer does not converge. The sequencer's standard cells alone stop ngspice
+in the same way within 2.6 ms under every simulator setting that was tried,
+so `make channel` does not yet print events; the design notes list the
+settings. The detector loops are swept from 3 pA to boost: the trough loop
+keeps 46.2 degrees, while the peak loop is open at 3 pA at ff_hot. The planted
+fault (`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half
+its area) is caught by `gain_spike`.
 
 ## Use
 
