@@ -306,6 +306,9 @@ Standard cells stop ngspice at clock edges
      86 us; the tie cell replaced by the supply: 117 us; ideal sources
      without their 1 kohm: 147 us
    - each clock edge written as ten 1 ns segments, as the decks do: 2.60 ms
+   - the crossing latch removed: 300 us; it and the crossing buffers
+     removed: 208 us; every combinational cell removed and each flop's D tied
+     to its own Q: no stop in a 0.6 ms record
 
    In the whole channel KLU, pivrel 0.1, pivtol 1e-20, rshunt 1e12 and
    abstol 1e-11 stopped as well (56 to 239 us with a 10 ns clock edge).
