@@ -45,8 +45,8 @@ xcw_gate gate vss cparasitic c=10f
 * The outer gate is shifted down by a follower. The amplifier output only reaches about
 * 0.1 V without a large input error, where a bare lv nmos still conducts hundreds of pA.
 * 1.2/1: follower, about 0.2 V of shift at 40 nA
-* 40 nA puts the follower pole on gshift above 4 MHz at ss cold, past the loop's
-* 1 MHz crossing at 10 nA of rectifier current
+* four times the current and width of a 10 nA follower: the same shift, and four times
+* the gm for the pole on gshift, which sits near the loop's 1 MHz crossing at 10 nA
 xmn_shift vdda gate gshift vss sg13_lv_nmos w=1.2u l=1u
 * 0.8/4: 40 nA follower bias
 xmn_shiftbias gshift nbias vss vss sg13_lv_nmos w=0.8u l=4u
