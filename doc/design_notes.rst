@@ -188,9 +188,11 @@ Loop margin at high rectifier current
    still within its limit of 1 but with less room; the cause of the rise
    was not examined.
 
-   The peak loop is still missed. At ff_hot it has no unity-gain crossing at
-   3 pA, where the rectifier's own off current exceeds the set current, and
-   43.3 degrees at 10 nA (48.1 at ss_cold, 52.1 at tt). Its zero resistor
+   The peak loop is still missed. In the clean-clone run it has no
+   unity-gain crossing at 3 pA at ff_hot, so its loop gain stays below 1
+   there (why was not examined), and 43.3 degrees at 10 nA (48.2 at ss_cold,
+   52.1 at tt). Each attempt below is ``signoff sim`` of ``detector_loop``
+   at the three corners. Its zero resistor
    moves the two corners against each other: at 0.5/60 um ff_hot fell to
    37.9 degrees, at 0.5/50 um to 33.4; at 0.5/100 um ff_hot rose to 48.4 but
    ss_cold fell to 37.1, and at 0.5/130 um to 23.9. The resistor stays at

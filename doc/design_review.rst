@@ -222,8 +222,8 @@ with the state of its fix. A finding marked open is listed in
        125 kohm zero resistor give it 46.2 degrees at worst. The peak loop is
        open at 3 pA at ff_hot and has 43.3 degrees at 10 nA there; its margin
        is open.
-     - ``detector_loop`` at every corner; ``peak_phase_margin`` and
-       ``trough_phase_margin`` are listed in ``signoff/pending``
+     - ``detector_loop`` at every corner; ``peak_phase_margin`` is listed in
+       ``signoff/pending``
    * - R17
      - The amplifier benches load ``amp_out`` with 60 fF instead of the
        detector and comparator input devices.
