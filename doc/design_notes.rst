@@ -173,7 +173,8 @@ Loop margin at high rectifier current
    26.7 degrees at 10 nA at tt and 4.9 degrees at ss_cold, with the crossing
    near 1 MHz. There the 300 kohm zero resistor and the 0.5 pF of sensing
    gates on the rectifier drain make a pole, and the 10 nA shift follower a
-   second one. Attempts, worst of the three corners at 10 nA:
+   second one. Attempts, worst of the three corners at 10 nA, each from
+   ``signoff sim`` of ``detector_loop`` at tt, ss_cold and ff_hot:
 
    1. follower at 40 nA with a four times wider device: 14.3 degrees
       (ss_cold)
