@@ -171,7 +171,7 @@ Loop margin at high rectifier current
    With the sweep extended to 3 nA and 10 nA and a missing unity-gain
    crossing scored as a failure (``detector_loop``), the trough loop had
    26.7 degrees at 10 nA at tt and 4.9 degrees at ss_cold, with the crossing
-   near 1 MHz. There the 300 kohm zero resistor and the 0.5 pF of sensing
+   near 1 MHz. By estimate, the 300 kohm zero resistor and the 0.5 pF of sensing
    gates on the rectifier drain make a pole, and the 10 nA shift follower a
    second one. Attempts, worst of the three corners at 10 nA, each from
    ``signoff sim`` of ``detector_loop`` at tt, ss_cold and ff_hot:
