@@ -31,19 +31,14 @@ rthr vthr_src vthr 10k
 
 * digital controls through a source resistance
 * The clock starts low and rst_n releases the sequencer at 50 us, so the
-* operating point has every flop reset and boost asserted. Each 10 ns edge is
-* ten 1 ns segments, which gives the simulator a breakpoint every nanosecond
-* while the standard cells switch.
-vclk clk_src 0 pwl(0 0 10.0u 0 10.001u {0.1*vddd} 10.002u {0.2*vddd} 10.003u {0.3*vddd}
-+ 10.004u {0.4*vddd} 10.005u {0.5*vddd} 10.006u {0.6*vddd} 10.007u {0.7*vddd}
-+ 10.008u {0.8*vddd} 10.009u {0.9*vddd} 10.010u {vddd} 25.260u {vddd}
-+ 25.261u {0.9*vddd} 25.262u {0.8*vddd} 25.263u {0.7*vddd} 25.264u {0.6*vddd}
-+ 25.265u {0.5*vddd} 25.266u {0.4*vddd} 25.267u {0.3*vddd} 25.268u {0.2*vddd}
-+ 25.269u {0.1*vddd} 25.270u 0 40.518u 0) r=10.0u
+* operating point has every flop reset and boost asserted. The clock is a
+* pulse source with 100 ps edges, as from a clock buffer: ngspice puts a
+* breakpoint at each corner of a pulse, so its step is in picoseconds while
+* the standard cells switch (design notes, "Standard cells stop ngspice at
+* clock edges").
+vclk clk_src 0 pulse(0 {vddd} 10u 100p 100p 15.25u 30.518u)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 50u 0 50.001u {0.1*vddd} 50.002u {0.2*vddd} 50.003u {0.3*vddd}
-+ 50.004u {0.4*vddd} 50.005u {0.5*vddd} 50.006u {0.6*vddd} 50.007u {0.7*vddd}
-+ 50.008u {0.8*vddd} 50.009u {0.9*vddd} 50.010u {vddd})
+vrst rst_src 0 pwl(0 0 50u 0 50.0001u {vddd})
 rrst rst_src rst_n 1k
 vmode mode_src 0 {vddd}
 rmode mode_src mode 1k

@@ -24,9 +24,9 @@ Runs stopped with "timestep too small"
    to 100, rshunt, vntol). A 4-bit counter ran for 6 ms without a fault only
    with backward-Euler integration (``method=gear maxord=1``, reltol 1e-4)
    and source edges that ngspice steps through in short pieces. The decks
-   therefore write each 10 ns digital edge as a piecewise-linear ramp of ten
-   1 ns segments, which keeps the edge physically the same and gives the
-   simulator a breakpoint every nanosecond.
+   then wrote each 10 ns digital edge as a piecewise-linear ramp of ten 1 ns
+   segments. The cause was found later and the clock was changed (the entry
+   "Standard cells stop ngspice at clock edges" under "Whole channel").
 
    A charge tolerance of 1e-13 (``chgtol``) ran a 4-bit counter in a third
    of the time, but the whole channel then stopped with "timestep too small"
@@ -317,15 +317,75 @@ Standard cells stop ngspice at clock edges
    abstol 1e-11 stopped as well (56 to 239 us with a 10 ns clock edge).
    A ring of 23 ``sg13g2_dfrbpq_1`` stopped at 971 us; the same ring ran
    5 ms without a stop with ``sg13g2_dfrbp_1`` or with 1 fF on each flop's
-   internal nodes, and a single flop ran 1 ms, so the stops grow with the
-   amount of logic and come without a pattern in time. The node that ngspice
-   names (``rst_n``, ``iref``, ``e1``) is only the first node in its list
-   that failed to converge, and it moves when the netlist order changes.
+   internal nodes, and a single flop ran 1 ms. The node that ngspice names
+   (``rst_n``, ``iref``, ``e1``) is only the first node in its list that
+   failed to converge, and it moves when the netlist order changes. Ten
+   stops that were examined for it, under the settings above and the
+   piecewise-linear clocks tried later, came at a clock edge or within 4 ns
+   after one.
 
-   The cause is not found, and no setting tried carries the sequencer
-   through the 5.6 ms of ``channel_train``. ``channel``, ``channel_typical``
-   and ``power`` therefore have no figure, and they stay in
-   ``signoff/pending`` with this record.
+   Cause. A diagnostic build of the kit's own PSP 103 Verilog-A source,
+   compiled with the installed OpenVAF and made to print every evaluation
+   with a terminal voltage beyond 3 V or a NaN result (outside the
+   repository, only to find the cause), showed what happens at a stop. The
+   kit's PSP model has no voltage limiting, unlike ngspice's built-in MOS
+   models. When a time step takes a high-gain transition in one step, a
+   Newton iteration overshoots: at the first clock edge a flop's internal
+   clock inverter was driven to about -9 V. Most such iterations recover.
+   When one runs on to 1e7 V, the junction current of the model is NaN, and
+   ngspice retries the point with smaller steps from the last iterate
+   instead of the last accepted solution (in ngspice's source the OSDI load
+   starts from the previous Newton solution), so every retry is NaN down to
+   6e-18 s and the run stops. The named node is only the first in the list.
+
+   The overshoots came where a step crossed an edge that no breakpoint
+   resolved: the 10 ns ramps of the clock, reset and crossing, and the later
+   edges of a piecewise-linear clock repeated with ``r=``, which ngspice
+   crossed in one 55 ns step at 40.518 us (0.1 ns edges). With a pulse-source
+   clock of 100 ps edges and 100 ps edges on reset and the crossing, a 0.5 ms
+   run of the sequencer alone had no evaluation beyond 3 V, at reltol 1e-3
+   and 1e-4, against 184 to 8,684 with the repeated piecewise-linear clock.
+
+   Fix for the clock. The harness now drives the clock from a pulse source
+   with 100 ps edges, as from a clock buffer, and releases reset with a
+   100 ps edge; ngspice puts a breakpoint at every corner of a pulse, so the
+   step is in picoseconds while the cells switch. The 0.5 ms runs of the
+   sequencer alone with this clock took 115 s at reltol 1e-3 (2,329
+   accepted and 834 rejected points, 12,931 iterations) and 286 s at reltol
+   1e-4 (6,608 and 4,651 points, 38,424 iterations). Backward Euler at
+   reltol 1e-4 had been chosen from runs that stopped or passed by chance at
+   these overshoots, so the project's options now use reltol 1e-3. The
+   transient rows at tt moved little from the clean-clone run at reltol
+   1e-4: pt_150 0.16767 against 0.16763, pt_800 0.01326 against 0.01321,
+   coupling 0.4005 against 0.4004 mV, comparator_delay 0.9275 against
+   0.9265 us, range unchanged, and the ripple stretch figure 2.13 against
+   2.50 mV (``signoff sim`` at tt, schematic).
+
+   Still open: the crossing. The comparator's Schmitt trigger regenerates at
+   a time that no breakpoint marks, and a step of microseconds takes the
+   whole regeneration in one Newton solve. The runs at reltol 1e-3 with the
+   new clock stopped there: ``power`` at 0.796 ms (the falling edge of
+   ``cross`` after its spike) and, with the diagnostic model, at 0.5206 ms
+   (the first crossing, with Newton iterations of 3 to 5 V in the Schmitt
+   trigger and in the sequencer's input buffer); ``channel_train``
+   ran its first event and stopped at 3.249 ms. Three attempts at the
+   crossing, each a ``power`` or ``channel_train`` run at tt:
+
+   - a charge tolerance of 3e-15 (``chgtol``): ``channel_train`` stopped at
+     1.497 ms, and the diagnostic ``power`` run overshot at the first
+     crossing;
+   - a charge tolerance of 1e-16: the first crossing passed with no
+     overshoot, the falling edge overshot (a node of the sequencer's input
+     buffer at about -42 V at 0.801 ms), and the sequencer alone ran 5 times slower (574 s
+     for 0.5 ms), too slow for the run-time budget;
+   - 2 pF on ``cross``, only in a bench copy: the Schmitt trigger no longer
+     overshot, but the slower edge moved the overshoot into the sequencer's
+     input buffer at the first crossing (0.521 ms).
+
+   Not tried: a kit model with voltage limiting, or a simulator that
+   restarts a rejected point from its last accepted solution; both are
+   outside the project. ``channel``, ``channel_typical`` and ``power`` keep
+   no figure and stay in ``signoff/pending`` with this record.
 
 Event count never checked
    The line ``let extra_events = valid3 > 0`` in the channel decks was read

@@ -240,11 +240,13 @@ with the state of its fix. A finding marked open is listed in
    * - R19
      - CI took 50 minutes and 200 minutes of CPU time on a clean clone.
      - CI
-     - Open. The channel runs now start from their operating point, but only
-       backward-Euler integration at reltol 1e-4 passes the first crossing, at
-       about 10 minutes per simulated millisecond, and the sequencer's standard
-       cells stop every setting that was tried within 2.6 ms (design notes,
-       "Standard cells stop ngspice at clock edges").
+     - Open. The timestep collapses where a step takes a switching standard
+       cell or the comparator's Schmitt trigger in one Newton solve: the kit's
+       PSP model has no voltage limiting, an iteration overshoots, and once it
+       reaches NaN ngspice cannot recover (design notes, "Standard cells stop
+       ngspice at clock edges"). A pulse clock with 100 ps edges removed the
+       overshoots at clock edges, and reltol 1e-3 cut the sequencer's time by
+       2.5; the runs still stop at a crossing.
      - ``.ci/run`` wall time in the README (``review-R19``)
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the
