@@ -352,7 +352,10 @@ Standard cells stop ngspice at clock edges
    step is in picoseconds while the cells switch. The 0.5 ms runs of the
    sequencer alone with this clock took 115 s at reltol 1e-3 (2,329
    accepted and 834 rejected points, 12,931 iterations) and 286 s at reltol
-   1e-4 (6,608 and 4,651 points, 38,424 iterations). Backward Euler at
+   1e-4 (6,608 and 4,651 points, 38,424 iterations). At reltol 1e-3 the
+   sequencer alone then ran 5.7 ms, as long as ``channel``, without a stop,
+   on its own bench with a crossing of 100 ps edges
+   (759 s, 22,275 accepted and 7,291 rejected points). Backward Euler at
    reltol 1e-4 had been chosen from runs that stopped or passed by chance at
    these overshoots, so the project's options now use reltol 1e-3. The
    transient rows at tt moved little from the clean-clone run at reltol
@@ -381,6 +384,17 @@ Standard cells stop ngspice at clock edges
    - 2 pF on ``cross``, only in a bench copy: the Schmitt trigger no longer
      overshot, but the slower edge moved the overshoot into the sequencer's
      input buffer at the first crossing (0.521 ms).
+
+   The clean-clone ``.ci/run`` with the new clock and reltol 1e-3 (commit
+   "Drive the channel clock from a pulse source with 100 ps edges and run at
+   reltol 1e-3") took 12.4 minutes and 46 minutes of CPU time. Its
+   ``channel_train`` at tt measured the first event of the whole channel
+   with its logic (held peak 0.628 V and trough 0.554 V, 73.5 mV against the
+   amplifier's own 73.8 mV, error ratio 0.024, ``valid`` at 3.214 ms) and
+   stopped at 3.249 ms, 4 us after the clock edge that ends VALID; what
+   switched there was not examined. ``power`` stopped at 0.796 ms and
+   ``channel`` at 1.261 ms (tt) and 1.280 ms (ff_hot), during their first
+   spike, and at ss_cold the channel found no operating point.
 
    Not tried: a kit model with voltage limiting, or a simulator that
    restarts a rejected point from its last accepted solution; both are

@@ -194,10 +194,11 @@ with the state of its fix. A finding marked open is listed in
        the operating point does not converge with the comparator near its trip
        point.
      - ``channel`` at every corner, ``channel_typical``, ``power``. These
-       runs now start and pass the first crossing, but stop with "timestep
-       too small" during CAPTURE, and at ss_cold the operating point of the
-       channel still fails, so none of them gives a figure yet (listed under
-       the rows in ``signoff/pending``).
+       runs now start from the operating point, and ``channel_train`` at tt
+       measured its first event, but every run stops with "timestep too
+       small" near a crossing or just after VALID, and at ss_cold the
+       operating point of the channel still fails, so none of them gives a
+       figure yet (listed under the rows in ``signoff/pending``).
    * - R14
      - ``detect`` at ss_cold and in 9 of 20 seeds measured an amplifier that had
        not settled.
@@ -246,7 +247,9 @@ with the state of its fix. A finding marked open is listed in
        reaches NaN ngspice cannot recover (design notes, "Standard cells stop
        ngspice at clock edges"). A pulse clock with 100 ps edges removed the
        overshoots at clock edges, and reltol 1e-3 cut the sequencer's time by
-       2.5; the runs still stop at a crossing.
+       2.5; the runs still stop near a crossing. The last clean-clone CI took
+       12.4 minutes and 46 minutes of CPU time with those runs stopping
+       early.
      - ``.ci/run`` wall time in the README (``review-R19``)
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the
