@@ -394,7 +394,11 @@ Standard cells stop ngspice at clock edges
    stopped at 3.249 ms, 4 us after the clock edge that ends VALID; what
    switched there was not examined. ``power`` stopped at 0.796 ms and
    ``channel`` at 1.261 ms (tt) and 1.280 ms (ff_hot), during their first
-   spike, and at ss_cold the channel found no operating point.
+   spike, and at ss_cold the channel found no operating point. A diagnostic
+   run of the same ``channel_train`` deck at tt stopped instead at its
+   first crossing (1.2198 ms): the first overshoot was in the comparator's
+   Schmitt trigger, in a step of 0.6 us, so where a run stops near a
+   crossing is a matter of chance.
 
    Not tried: a kit model with voltage limiting, or a simulator that
    restarts a rejected point from its last accepted solution; both are
