@@ -384,6 +384,11 @@ Standard cells stop ngspice at clock edges
    - 2 pF on ``cross``, only in a bench copy: the Schmitt trigger no longer
      overshot, but the slower edge moved the overshoot into the sequencer's
      input buffer at the first crossing (0.521 ms).
+   - afterwards, a truncation-error tolerance seven times tighter
+     (``trtol`` 1): the diagnostic ``power`` run still overshot in the
+     comparator at the first crossing (0.521 ms). A tighter step control
+     acts only after a step has converged, and the failing step is the first
+     one that takes the regeneration.
 
    The clean-clone ``.ci/run`` with the new clock and reltol 1e-3 (commit
    "Drive the channel clock from a pulse source with 100 ps edges and run at
