@@ -371,7 +371,7 @@ Standard cells stop ngspice at clock edges
    ``cross`` after its spike) and, with the diagnostic model, at 0.5206 ms
    (the first crossing, with Newton iterations of 3 to 5 V in the Schmitt
    trigger and in the sequencer's input buffer); ``channel_train``
-   ran its first event and stopped at 3.249 ms. Three attempts at the
+   ran its first event and stopped at 3.249 ms. Four attempts at the
    crossing, each a ``power`` or ``channel_train`` run at tt:
 
    - a charge tolerance of 3e-15 (``chgtol``): ``channel_train`` stopped at
