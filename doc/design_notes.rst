@@ -218,6 +218,16 @@ Tail current high
    The tail runs about 23 % above its 100 nA reference, because drain voltage
    raises the current of a 4/4 sg13_lv NMOS. The budget has room for it.
 
+Stop at fast, hot and low supply
+   The ``comparator`` bench was run outside the three corners, with
+   ``signoff sim signoff/baftrack.toml comparator --corner CORNER --at ...``
+   (schematic). Slow at 70 C and 1.14 V gave 0.962 us, and fast at 0 C and
+   1.32 V gave 0.902 us. Fast at 70 C and 1.14 V stopped with "timestep too
+   small" at 1.088 ms, while the slow ramp that measures the offset passes
+   the threshold and the Schmitt trigger regenerates, the same simulator
+   failure as in the whole channel (under "Whole channel"). That case has
+   no figure and is listed in ``signoff/pending``.
+
 Whole channel
 -------------
 
@@ -389,6 +399,19 @@ Standard cells stop ngspice at clock edges
      comparator at the first crossing (0.521 ms). A tighter step control
      acts only after a step has converged, and the failing step is the first
      one that takes the regeneration.
+   - afterwards, three plain inverters (0.5/0.5 um NMOS, 1/0.5 um PMOS) in
+     place of the Schmitt trigger, only in a copy, so that nothing
+     regenerates: ``power`` stopped at 0.5199 ms and ``channel_train`` at
+     1.2193 ms, both at their first crossing. With the diagnostic model the
+     first Newton iteration of that step put the second inverter's output at
+     about 70 V and ``cross`` at -8.8 V. A stage whose input passes its trip
+     point within one step moves its output by about its current times the
+     step over its node capacitance in the first iteration, and a step of
+     tens of nanoseconds is enough for tens of volts, with or without
+     feedback. The same copy passed the ``comparator`` bench at ff with
+     1.14 V and 70 C, where the Schmitt trigger stops (below), with delays
+     of 0.74 to 0.85 us. The Schmitt trigger is kept, because the inverters
+     stop the whole channel at the same crossing.
 
    The clean-clone ``.ci/run`` with the new clock and reltol 1e-3 (commit
    "Drive the channel clock from a pulse source with 100 ps edges and run at

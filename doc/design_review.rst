@@ -256,7 +256,14 @@ with the state of its fix. A finding marked open is listed in
        amplifier is on ``vddd``. CAPTURE ends 1.953 to 1.984 ms after the
        crossing.
      - low
-     - ``psrr`` no longer computes a ``vddd`` figure in LFP mode. The window
-       length is open.
+     - ``psrr`` no longer computes a ``vddd`` figure in LFP mode. The
+       synchroniser was already counted. A short Icarus run of
+       ``rtl/sequencer.sv`` at eight crossing phases (not kept in the
+       repository) put ``valid`` 1.987 to 2.010 ms after the crossing,
+       because CAPTURE starts on the third clock edge, not the second, so
+       the window ends 65 to 66 clock periods after the crossing, 1.984 to
+       2.014 ms. A window counted in whole periods of
+       the 30.518 us clock cannot fit the 30 us range, so its last 4.2 us
+       stay open.
      - ``psrr``; ``channel`` prints ``window1_ms`` and ``window2_ms``
        (``review-R20``)
