@@ -8,7 +8,7 @@ PYTHON ?= python3
 LOGIC := build/logic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test signoff check channel clean
+.PHONY: all logic test signoff check channel crossings clean
 
 all: logic
 
@@ -40,6 +40,26 @@ check: test signoff
 channel: all
 	signoff sim signoff/baftrack.toml channel_train --corner tt
 	$(PYTHON) -m baftrack.events build/signoff/baftrack.sim.channel_train/spec/channel_train/tt/run.log
+
+# Corner crossings outside the three signed-off corners, a record run outside CI
+CROSSINGS := ss_cold:temp=70 ff_hot:vdd=1.14,vddd=1.14 ff_hot:temp=0 ss_cold:vdd=1.32,vddd=1.32
+CROSSING_BENCHES := ac_spike psrr detector_loop comparator
+
+crossings: all
+	@mkdir -p build/crossings
+	@: > build/crossings/summary.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		for crossing in $(CROSSINGS); do \
+			corner=$${crossing%%:*}; settings=$${crossing#*:}; \
+			tag=$$bench-$$corner-$$(echo $$settings | tr ',=' '__'); \
+			at=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+			echo "crossings: $$bench at $$corner $$settings"; \
+			signoff sim signoff/baftrack.toml $$bench --corner $$corner $$at --samples 0 -j 2 \
+				--out build/crossings/$$tag > build/crossings/$$tag.log 2>&1 || status=1; \
+			grep '^row' build/crossings/$$tag.log | sed "s|^|$$corner $$settings: |" \
+				>> build/crossings/summary.txt || status=1; \
+		done; \
+	done; cat build/crossings/summary.txt; exit $$status
 
 clean:
 	rm -rf build
