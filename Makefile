@@ -6,11 +6,13 @@ LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 LOGIC := build/logic
+LAYOUT := build/layout
+DETECTORS := peak_detector trough_detector
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test signoff check channel clean
+.PHONY: all logic layout test signoff check channel clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC)/sequencer.spice
 
@@ -24,6 +26,11 @@ $(LOGIC)/sequencer.raw.spice: rtl/sequencer.sv rtl/sequencer.tcl $(LOGIC)/cell_s
 $(LOGIC)/sequencer.spice: $(LOGIC)/sequencer.raw.spice baftrack/logic_netlist.py
 	$(PYTHON) -m baftrack.logic_netlist finish $< $(LOGIC)/sequencer.json $(CELL_SPICE) $@ \
 		--top sequencer --ports "clk rst_n cross mode boost freeze valid" --supplies "vddd vss"
+
+layout: $(foreach cell,$(DETECTORS),$(LAYOUT)/$(cell).gds)
+
+$(LAYOUT)/%.gds: layout/detectors.py circuits/%.sp
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/detectors.py --out $(LAYOUT) $*
 
 test: all
 	$(PYTHON) -m pytest -q tests
