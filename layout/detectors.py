@@ -29,7 +29,7 @@ LAYERS = {
 GRID = 0.005
 VIA = 0.19
 WIRE = 0.2
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.42
 SPINE_PITCH = 0.5
 DEVICE_GAP = 0.6
 ROW_MARGIN = 1.2
@@ -40,9 +40,12 @@ CHANNEL_MARGIN = 0.4
 WELL_CLEARANCE = 2.0
 
 # Placement plan
-# Rows run from the bottom of the cell up. A device is named by its instance, and
-# ("pair", a, b) draws a and b as two halves each in the order dummy a b b a dummy.
-# A device of the netlist that no row names is put in an extra row of its kind.
+# Rows run from the bottom of the cell up, each the width of the longest device.
+# A device is named by its instance, and ("pair", a, b) draws a and b as two
+# halves each in the order dummy a b b a dummy. A row's finger is the widest
+# finger it draws before a device is split into fingers. A device of the netlist
+# that no row names is put in an extra row of its kind. The hold capacitor lies
+# over the top rows, which hold the input pairs and the amplifier.
 PLANS = {
     "peak_detector": {
         "rows": [
@@ -50,43 +53,44 @@ PLANS = {
             {"kind": "nmos", "devices": ["xmn_l1b"]},
             {"kind": "nmos", "devices": ["xmn_l1c"]},
             {"kind": "nmos", "devices": ["xmn_l1d"]},
-            {"kind": "nmos", "devices": ["xmn_l2", "xmn_fa", "xmn_fa2", "xmn_fb", "xmn_fb2"]},
-            {"kind": "resistor", "devices": ["xr_zero"]},
             {"kind": "nmos", "devices": [
-                "xmn_gin", "xmn_gfb", "xmn_gtail", "xmn_lim", "xmn_sguard", "xmn_sink",
-                "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
-                "xmn_ben", "xmn_bout", "xmn_bref", "xmn_greplica", "xmn_sink1", "xmn_sink2",
-                "xmn_nbias", "xmn_tailn", "xmn_bsi", "xmn_fzi"]},
-            {"kind": "nmos", "devices": [("pair", "xmn_in1", "xmn_in2")]},
-            {"kind": "pmos", "bulk": "vdda", "devices": [
-                ("pair", "xmp_in1", "xmp_in2"), "xmp_fx", "xmp_fx2", "xmp_load", "xmp_load2",
-                "xmp_ref", "xmp_tailp", "xmp_nbias", "xmp_gld", "xmp_gld2", "xmp_sguard",
-                "xmp_rlo", "xmp_greplica2"]},
-            {"kind": "pmos", "bulk": "vdda", "devices": [
-                "xmp_rup", "xmp_greplica1", "xmp_gsw", "xmp_freeze", "xmp_fzi", "xmp_bsi"]},
+                "xmn_l2", "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
+                "xmn_bref", "xmn_bout", "xmn_ben", "xmn_greplica", "xmn_nbias", "xmn_gtail",
+                "xmn_gfb", "xmn_gin"]},
+            {"kind": "resistor", "devices": ["xr_zero"]},
+            {"kind": "nmos", "finger": 3.0, "devices": [("pair", "xmn_in1", "xmn_in2"), "xmn_tailn"]},
+            {"kind": "nmos", "devices": [
+                "xmn_sink", "xmn_sguard", "xmn_lim", "xmn_sink1", "xmn_sink2", "xmn_fa2", "xmn_fa",
+                "xmn_fb", "xmn_fb2", "xmn_fzi", "xmn_bsi"]},
+            {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
+                "xmp_sguard", "xmp_rlo", "xmp_rup", "xmp_gsw", "xmp_greplica2", "xmp_greplica1",
+                "xmp_freeze", "xmp_fzi", "xmp_bsi", "xmp_load2", "xmp_load", "xmp_gld2", "xmp_gld"]},
+            {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
+                ("pair", "xmp_in1", "xmp_in2"), "xmp_fx", "xmp_fx2", "xmp_tailp", "xmp_ref", "xmp_nbias"]},
         ],
-        "capacitor": {"device": "xc_hold", "row": 6},
+        "capacitor": "xc_hold",
     },
     "trough_detector": {
         "rows": [
+            {"kind": "pmos", "bulk": "vdda", "devices": ["xmp_l1"]},
             {"kind": "pmos", "bulk": "vdda", "devices": [
-                "xmp_l1", "xmp_l2", "xmp_l2en", "xmp_l1en", "xmp_l3en", "xmp_l3en2", "xmp_l3",
-                "xmp_lref", "xmp_bref", "xmp_bout", "xmp_ben", "xmp_source", "xmp_sguard"]},
-            {"kind": "pmos", "bulk": "vdda", "devices": [
-                "xmp_src1", "xmp_src2", "xmp_fa", "xmp_fa2", "xmp_fb", "xmp_fb2", "xmp_greplica",
-                "xmp_ref", "xmp_tailp", "xmp_nbias", "xmp_gtail", "xmp_bsi", "xmp_l0i", "xmp_l1i"]},
+                "xmp_l2", "xmp_l2en", "xmp_l1en", "xmp_l3en", "xmp_l3en2", "xmp_l3", "xmp_lref",
+                "xmp_bref", "xmp_bout", "xmp_ben", "xmp_source", "xmp_sguard", "xmp_l0i", "xmp_l1i",
+                "xmp_bsi", "xmp_greplica", "xmp_gtail", "xmp_nbias", "xmp_tailp", "xmp_ref"]},
             {"kind": "pmos", "bulk": "gtail", "devices": ["xmp_gin", "xmp_gfb"]},
             {"kind": "resistor", "devices": ["xr_zero"]},
+            {"kind": "nmos", "finger": 4.0, "devices": [("pair", "xmn_in1", "xmn_in2")]},
             {"kind": "nmos", "devices": [
                 "xmn_gld", "xmn_gld2", "xmn_sguard", "xmn_clamp", "xmn_lim", "xmn_rlo", "xmn_rup",
-                "xmn_shift", "xmn_shiftbias", "xmn_greplica1", "xmn_greplica2", "xmn_gsw",
-                "xmn_freeze", "xmn_bsi", "xmn_l0i", "xmn_l1i"]},
+                "xmn_shiftbias", "xmn_shift", "xmn_gsw", "xmn_freeze", "xmn_greplica1",
+                "xmn_greplica2", "xmn_bsi", "xmn_l0i", "xmn_l1i"]},
             {"kind": "nmos", "devices": [
-                "xmn_load", "xmn_load2", "xmn_fx", "xmn_fx2", "xmn_nbias", "xmn_tailn"]},
-            {"kind": "nmos", "devices": [("pair", "xmn_in1", "xmn_in2")]},
-            {"kind": "pmos", "bulk": "vdda", "devices": [("pair", "xmp_in1", "xmp_in2")]},
+                "xmn_load2", "xmn_load", "xmn_fx2", "xmn_fx", "xmn_nbias", "xmn_tailn"]},
+            {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
+                "xmp_fa2", "xmp_src2", "xmp_fa", "xmp_fb", "xmp_fb2", "xmp_src1",
+                ("pair", "xmp_in1", "xmp_in2")]},
         ],
-        "capacitor": {"device": "xc_hold", "row": 4},
+        "capacitor": "xc_hold",
     },
 }
 
@@ -208,13 +212,18 @@ class Drawing:
         return sorted(found, key=lambda b: (b.left, b.bottom))
 
 
-def kit_params(device, width):
-    return {"model": device.model, "w": f"{width:.3f}u", "l": f"{device.l:.3f}u", "ng": device.ng}
+def fingers(device, width, finger):
+    """Gates of one drawn device: the netlist's ng, split further to keep each finger within the row's finger."""
+    count = device.ng
+    while width / count > finger + 1e-9 or round(width / count * 1000) % 5:
+        count += 1
+    return count
 
 
-def mos_cell(drawing, device, width):
+def mos_cell(drawing, device, width, finger):
     kind = "pmos" if "pmos" in device.model else "nmos"
-    return drawing.pcell(kind, kit_params(device, width))
+    params = {"model": device.model, "w": f"{width:.3f}u", "l": f"{device.l:.3f}u", "ng": fingers(device, width, finger)}
+    return drawing.pcell(kind, params)
 
 
 def expand_row(row, circuit):
@@ -249,7 +258,7 @@ def planned_names(rows):
 def complete_plan(plan, circuit):
     """Rows of the plan, plus rows for devices that the plan does not name."""
     rows = [dict(row) for row in plan["rows"]]
-    named = planned_names(rows) | {plan["capacitor"]["device"]}
+    named = planned_names(rows) | {plan["capacitor"]}
     extra = {}
     for device in circuit.devices.values():
         if device.name in named:
@@ -332,7 +341,8 @@ def place_rows(drawing, rows, circuit):
             for device, _, nets, _ in units:
                 if nets[3] != row["bulk"]:
                     raise SystemExit(f"{device.name}: bulk {nets[3]} in a row whose well is {row['bulk']}")
-            variants = [mos_cell(drawing, device, width) for device, width, _, _ in units]
+            finger = row.get("finger", 1e3)
+            variants = [mos_cell(drawing, device, width, finger) for device, width, _, _ in units]
             tallest = max(max(b.top for b in drawing.shapes_of(v, "activ", db.DCplxTrans())) for v in variants)
             device_bottom = y + TAP_HEIGHT + TAP_GAP
             gate_y = snap(device_bottom + tallest + GATE_LINE)
@@ -429,10 +439,10 @@ def draw_detector(name, layout):
     print(f"  placed {len(terminals)} terminals, rows up to y = {rows_top:.2f} um")
 
     # Hold capacitor over its rows, with its top plate brought out below
-    capacitor = circuit.devices[plan["capacitor"]["device"]]
+    capacitor = circuit.devices[plan["capacitor"]]
     top_net, bottom_net = capacitor.nets[0], capacitor.nets[1]
     variant = drawing.pcell("cmim", {"model": "cap_cmim", "w": f"{capacitor.w:.3f}u", "l": f"{capacitor.l:.3f}u"})
-    base = rows[plan["capacitor"]["row"]]["bottom"]
+    base = max(0.0, rows_top - variant.dbbox().height())
     cap_trans = drawing.place(variant, 0.0, base)
     plate = drawing.shapes_of(variant, "metal5", cap_trans)[0]
     top_plate = drawing.shapes_of(variant, "topmetal1", cap_trans)[0]
