@@ -81,11 +81,11 @@ PLANS = {
             {"kind": "resistor", "devices": ["xr_zero"]},
             {"kind": "nmos", "finger": 4.0, "devices": [("pair", "xmn_in1", "xmn_in2")]},
             {"kind": "nmos", "devices": [
-                "xmn_gld", "xmn_gld2", "xmn_sguard", "xmn_clamp", "xmn_lim", "xmn_rlo", "xmn_rup",
-                "xmn_shiftbias", "xmn_shift", "xmn_gsw", "xmn_freeze", "xmn_greplica1",
-                "xmn_greplica2", "xmn_bsi", "xmn_l0i", "xmn_l1i"]},
+                "xmn_load", "xmn_fx2", "xmn_fx", "xmn_nbias", "xmn_tailn", "xmn_greplica2",
+                "xmn_greplica1", "xmn_bsi", "xmn_l0i", "xmn_l1i"]},
             {"kind": "nmos", "devices": [
-                "xmn_load2", "xmn_load", "xmn_fx2", "xmn_fx", "xmn_nbias", "xmn_tailn"]},
+                "xmn_load2", "xmn_freeze", "xmn_gsw", "xmn_shift", "xmn_shiftbias", "xmn_rup",
+                "xmn_rlo", "xmn_lim", "xmn_clamp", "xmn_sguard", "xmn_gld2", "xmn_gld"]},
             {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
                 "xmp_fa2", "xmp_src2", "xmp_fa", "xmp_fb", "xmp_fb2", "xmp_src1",
                 ("pair", "xmp_in1", "xmp_in2")]},
@@ -94,8 +94,13 @@ PLANS = {
     },
 }
 
-# Nets kept between ground tracks, and nets kept away from them
+# Nets between ground tracks and nets with an empty track on either side, both next
+# to the devices and with their columns apart; a ground track parts a victim from
+# any other of them, and switching nets go to the far side of the channel
 SHIELDED = ["hold"]
+SPACED = ["drain", "gate", "gshift"]
+VICTIMS = ["hold", "drain"]
+SHIELD_SPACING = 4
 SWITCHING = ["boost", "boostb", "freeze", "freezeb", "leak0", "leak1", "leak0b", "leak1b"]
 
 
@@ -293,14 +298,21 @@ def track_order(row, units):
                 names.append(net)
     if row["kind"] != "resistor" and row["bulk"] not in names:
         names.append(row["bulk"])
-    order = sorted(names, key=lambda n: (n not in SWITCHING, names.index(n)))
+    order = sorted(names, key=lambda n: (n in SWITCHING, names.index(n)))
     shielded = [n for n in order if n in SHIELDED]
+    spaced = [n for n in order if n in SPACED]
+    rest = [n for n in order if n not in SHIELDED + SPACED and not (shielded and n == "vss")]
+    special = []
+    for net in shielded:
+        special += ["vss", net]
     if shielded:
-        order = [n for n in order if n not in SHIELDED and n != "vss"]
-        for net in shielded:
-            order += ["vss", net]
-        order.append("vss")
-    return order
+        special.append("vss")
+    for net in sorted(spaced, key=lambda n: n in VICTIMS):
+        victim = special and (special[-1] in VICTIMS or net in VICTIMS)
+        special += ["vss" if victim and special[-1] != "vss" else None, net]
+    if spaced:
+        special.append(None)
+    return special + rest
 
 
 def place_rows(drawing, rows, circuit):
@@ -346,6 +358,7 @@ def place_rows(drawing, rows, circuit):
             tallest = max(max(b.top for b in drawing.shapes_of(v, "activ", db.DCplxTrans())) for v in variants)
             device_bottom = y + TAP_HEIGHT + TAP_GAP
             gate_y = snap(device_bottom + tallest + GATE_LINE)
+            pending = []
             for (device, width, nets, dummy), variant in zip(units, variants):
                 trans = db.DCplxTrans(1.0, 0, False, snap(x), snap(device_bottom))
                 drawing.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
@@ -364,17 +377,24 @@ def place_rows(drawing, rows, circuit):
                     drawing.square("via1", centre_x, via_y, VIA / 2)
                     terminals.append(Terminal(net, centre_x, via_y, index))
 
-                # Gate contacts above the Activ
-                for left, bottom, right, top_gate in gates:
-                    centre_x = snap((left + right) / 2)
-                    half = max(0.15, min(right - left, 0.5) / 2)
-                    drawing.box("gatpoly", centre_x - half, top_gate - 0.05, centre_x + half, gate_y + 0.15)
-                    drawing.square("cont", centre_x, gate_y, 0.08)
-                    drawing.square("metal1", centre_x, gate_y, 0.155)
-                    drawing.square("via1", centre_x, gate_y, VIA / 2)
-                    terminals.append(Terminal(gate, centre_x, gate_y, index))
+                pending += [(gate, left, right, top_gate) for left, bottom, right, top_gate in gates]
                 activ = drawing.shapes_of(variant, "activ", trans)
                 x = max(b.right for b in activ) + DEVICE_GAP
+
+            # Gate contacts above the Activ, at the end of a long gate that faces its net
+            for gate, left, right, top_gate in pending:
+                centre_x = snap((left + right) / 2)
+                others = [t.x for t in terminals if t.row == index and t.net == gate]
+                others += [(a + b) / 2 for n, a, b, _ in pending if n == gate and (a, b) != (left, right)]
+                if right - left > 1.0 and others:
+                    toward = sum(others) / len(others)
+                    centre_x = snap(left + 0.25) if toward < centre_x else snap(right - 0.25)
+                half = max(0.15, min(right - left, 0.5) / 2)
+                drawing.box("gatpoly", centre_x - half, top_gate - 0.05, centre_x + half, gate_y + 0.15)
+                drawing.square("cont", centre_x, gate_y, 0.08)
+                drawing.square("metal1", centre_x, gate_y, 0.155)
+                drawing.square("via1", centre_x, gate_y, VIA / 2)
+                terminals.append(Terminal(gate, centre_x, gate_y, index))
 
             # Tap along the row, reached at its left end
             length = snap(x - DEVICE_GAP)
@@ -405,23 +425,25 @@ def place_rows(drawing, rows, circuit):
 
 
 def allocate_spines(wanted, fixed):
-    """Give each net a Metal4 column near its preferred x, none closer than the pitch."""
-    taken = list(fixed.values())
+    """Give each net a Metal4 column near its preferred x, with wider gaps around the shielded nets."""
     spines = dict(fixed)
-    for net, preferred in sorted(wanted.items(), key=lambda item: item[1]):
+
+    def clear(net, candidate):
+        for other, x in spines.items():
+            gap = SPINE_PITCH * (SHIELD_SPACING if {net, other} & set(SHIELDED + SPACED) else 1)
+            if abs(candidate - x) < gap - 1e-6:
+                return False
+        return candidate > 0.5
+
+    for net, preferred in sorted(wanted.items(), key=lambda item: (item[0] not in SHIELDED + SPACED, item[1])):
         slot = snap(round(preferred / SPINE_PITCH) * SPINE_PITCH + SPINE_PITCH / 2)
         step = 0
-        while True:
-            for candidate in (slot + step * SPINE_PITCH, slot - step * SPINE_PITCH):
-                candidate = snap(candidate)
-                if candidate > 0.5 and all(abs(candidate - other) >= SPINE_PITCH - 1e-6 for other in taken):
+        while net not in spines:
+            for candidate in (snap(slot + step * SPINE_PITCH), snap(slot - step * SPINE_PITCH)):
+                if clear(net, candidate):
                     spines[net] = candidate
-                    taken.append(candidate)
                     break
-            else:
-                step += 1
-                continue
-            break
+            step += 1
     return spines
 
 
@@ -458,7 +480,7 @@ def draw_detector(name, layout):
     # Spines: one Metal4 column for every net that spans rows or reaches the capacitor
     rows_of = {}
     for row in placed:
-        for net in set(row["tracks"]):
+        for net in set(row["tracks"]) - {None}:
             rows_of.setdefault(net, []).append(row)
     xs_of = {}
     for terminal in terminals:
@@ -476,7 +498,8 @@ def draw_detector(name, layout):
         spans = {}
         first_track = {}
         for net, track_y in zip(row["tracks"], row["track_y"]):
-            first_track.setdefault(net, track_y)
+            if net is not None:
+                first_track.setdefault(net, track_y)
         for terminal in terminals:
             if terminal.net == "" or rows[terminal.row] is not row:
                 continue
@@ -484,11 +507,25 @@ def draw_detector(name, layout):
             drawing.box("metal2", terminal.x - WIRE / 2, terminal.y - VIA / 2 - 0.05, terminal.x + WIRE / 2, track_y + VIA / 2 + 0.05)
             drawing.square("via2", terminal.x, track_y, VIA / 2)
             spans.setdefault(terminal.net, []).append(terminal.x)
-        shielded_xs = [x for n in SHIELDED for x in spans.get(n, [])]
-        for net, track_y in zip(row["tracks"], row["track_y"]):
+        extent = {}
+        for net in set(row["tracks"]) - {None}:
             xs = list(spans.get(net, []))
-            if track_y != first_track[net] or not xs:
-                xs += shielded_xs
+            if net in spines and len(rows_of[net]) > 1 or net == top_net:
+                xs.append(spines[net])
+            if xs:
+                extent[net] = (min(xs), max(xs))
+        for number_track, (net, track_y) in enumerate(zip(row["tracks"], row["track_y"])):
+            if net is None:
+                continue
+            xs = list(spans.get(net, [])) if track_y == first_track[net] else []
+            if net == "vss":
+                # A ground track between special nets covers their common run
+                beside = [row["tracks"][i] for i in (number_track - 1, number_track + 1) if 0 <= i < len(row["tracks"])]
+                beside = [extent[n] for n in beside if n in extent and n in SHIELDED + SPACED]
+                if beside:
+                    xs += [max(b[0] for b in beside), min(b[1] for b in beside)] if len(beside) == 2 else list(beside[0])
+                    if len(beside) == 2 and xs[-2] > xs[-1]:
+                        xs = xs[:-2]
             if net in spines and len(rows_of[net]) > 1 or net == top_net:
                 xs.append(spines[net])
                 drawing.square("via3", spines[net], track_y, VIA / 2)
