@@ -25,7 +25,7 @@ LAYERS = {
     "nwell": (31, 0), "psd": (14, 0),
 }
 
-# Rules the drawing keeps to by construction (um)
+# Dimensions that keep the drawing within the rules (um)
 GRID = 0.005
 VIA = 0.19
 WIRE = 0.2
@@ -94,9 +94,10 @@ PLANS = {
     },
 }
 
-# Nets between ground tracks and nets with an empty track on either side, both next
-# to the devices and with their columns apart; a ground track parts a victim from
-# any other of them, and switching nets go to the far side of the channel
+# Net roles in the routing channels
+# A shielded net runs between ground tracks and a spaced net between empty tracks,
+# both next to the devices and with their columns kept apart. A ground track parts a
+# victim from any other special net, and switching nets take the far side of the channel.
 SHIELDED = ["hold"]
 SPACED = ["drain", "gate", "gshift"]
 VICTIMS = ["hold", "drain"]
@@ -317,7 +318,7 @@ def track_order(row, units):
 
 def place_rows(drawing, rows, circuit):
     """Place every row from the bottom up, with its tap, pads and the channel above it."""
-    terminals, wells = [], []
+    terminals = []
     y, previous_top, previous_well = 0.0, None, None
     for index, row in enumerate(rows):
         row["bulk"] = row.get("bulk", "vss" if row["kind"] == "nmos" else None)
@@ -368,7 +369,7 @@ def place_rows(drawing, rows, circuit):
                                 for b in drawing.shapes_of(variant, "gatpoly", trans)})
                 drain, gate, source = nets[0], nets[1], nets[2]
 
-                # Drain and source pads
+                # Pad the drains and sources
                 for number_strip, (left, bottom, right, top_strip) in enumerate(strips):
                     net = drain if number_strip % 2 == 0 else source
                     centre_x = snap((left + right) / 2)
@@ -381,7 +382,7 @@ def place_rows(drawing, rows, circuit):
                 activ = drawing.shapes_of(variant, "activ", trans)
                 x = max(b.right for b in activ) + DEVICE_GAP
 
-            # Gate contacts above the Activ, at the end of a long gate that faces its net
+            # Contact the gates above the Activ, a long gate at the end that faces its net
             for gate, left, right, top_gate in pending:
                 centre_x = snap((left + right) / 2)
                 others = [t.x for t in terminals if t.row == index and t.net == gate]
@@ -396,7 +397,7 @@ def place_rows(drawing, rows, circuit):
                 drawing.square("via1", centre_x, gate_y, VIA / 2)
                 terminals.append(Terminal(gate, centre_x, gate_y, index))
 
-            # Tap along the row, reached at its left end
+            # Tap the row along its length and reach the tap at its left end
             length = snap(x - DEVICE_GAP)
             tap = drawing.pcell("ntap1" if well else "ptap1", {"w": f"{length:.3f}u", "l": f"{TAP_HEIGHT:.3f}u"})
             tap_trans = db.DCplxTrans(1.0, 0, False, 0.0, snap(y))
@@ -407,15 +408,13 @@ def place_rows(drawing, rows, circuit):
             terminals.append(Terminal(row["bulk"], tap_x, tap_y, index))
             top = gate_y + 0.155
             if well:
-                # One pSD over the row: the PCells' own pSD would leave gaps under the minimum space
+                # Cover the row with one pSD, since the PCells' own pSD leaves gaps under pSD.b
                 drawing.box("psd", ROW_MARGIN - 0.18, device_bottom - 0.3, x - DEVICE_GAP + 0.18, device_bottom + tallest + 0.3)
                 well_top = snap(device_bottom + tallest + 0.31)
                 drawing.box("nwell", -0.4, y - 0.4, x - DEVICE_GAP + 0.6, well_top)
-                wells.append((row["bulk"], y - 0.4, well_top))
                 previous_well = well_top
             else:
                 previous_well = None
-        row["right"] = x
         row["top"] = top
         row["channel"] = snap(top + CHANNEL_MARGIN)
         row["track_y"] = [snap(row["channel"] + WIRE / 2 + i * TRACK_PITCH) for i in range(len(row["tracks"]))]
@@ -447,20 +446,20 @@ def allocate_spines(wanted, fixed):
     return spines
 
 
-def draw_detector(name, layout):
-    circuit = read_circuit(ROOT / "circuits" / f"{name}.sp", name)
+def draw_detector(name, layout, circuits):
+    circuit = read_circuit(circuits / f"{name}.sp", name)
     plan = PLANS[name]
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
     rows = complete_plan(plan, circuit)
     print(f"{name}: {len(circuit.devices)} devices from the netlist, {len(rows)} rows")
 
-    # Rows, taps and terminal pads
+    # Place the rows, taps and terminal pads
     terminals, rows_top = place_rows(drawing, rows, circuit)
     placed = [row for row in rows if row.get("units")]
     print(f"  placed {len(terminals)} terminals, rows up to y = {rows_top:.2f} um")
 
-    # Hold capacitor over its rows, with its top plate brought out below
+    # Lay the hold capacitor over the top rows and bring its top plate out below
     capacitor = circuit.devices[plan["capacitor"]]
     top_net, bottom_net = capacitor.nets[0], capacitor.nets[1]
     variant = drawing.pcell("cmim", {"model": "cap_cmim", "w": f"{capacitor.w:.3f}u", "l": f"{capacitor.l:.3f}u"})
@@ -477,7 +476,7 @@ def draw_detector(name, layout):
     drawing.square("via4", island_x, island_y, VIA / 2)
     print(f"  capacitor {capacitor.name} at ({plate.left:.2f}, {plate.bottom:.2f}) to ({plate.right:.2f}, {plate.top:.2f})")
 
-    # Spines: one Metal4 column for every net that spans rows or reaches the capacitor
+    # Give a Metal4 column to every net that spans rows or reaches the capacitor
     rows_of = {}
     for row in placed:
         for net in set(row["tracks"]) - {None}:
@@ -491,7 +490,7 @@ def draw_detector(name, layout):
     if not plate.left + 0.5 < spines[bottom_net] < plate.right - 0.5:
         raise SystemExit(f"the {bottom_net} column missed the capacitor's bottom plate")
 
-    # Straps, tracks and the vias between them
+    # Draw the straps, tracks and the vias between them
     spine_ys = {net: [] for net in spines}
     spine_ys[top_net].append(island_y)
     for row in placed:
@@ -519,7 +518,7 @@ def draw_detector(name, layout):
                 continue
             xs = list(spans.get(net, [])) if track_y == first_track[net] else []
             if net == "vss":
-                # A ground track between special nets covers their common run
+                # Run a ground track between special nets along their common span
                 beside = [row["tracks"][i] for i in (number_track - 1, number_track + 1) if 0 <= i < len(row["tracks"])]
                 beside = [extent[n] for n in beside if n in extent and n in SHIELDED + SPACED]
                 if beside:
@@ -537,7 +536,7 @@ def draw_detector(name, layout):
                 right = left + 0.8
             drawing.box("metal3", left, track_y - WIRE / 2, right, track_y + WIRE / 2)
 
-    # Bottom plate vias onto the ground column
+    # Drop the bottom plate onto the ground column
     ground_x = spines[bottom_net]
     low, high = min(spine_ys[bottom_net]), max(spine_ys[bottom_net])
     y = max(low, plate.bottom + 1.0)
@@ -554,7 +553,7 @@ def draw_detector(name, layout):
             drawing.box("metal4", spines[net] - WIRE / 2, min(ys) - VIA / 2 - 0.05, spines[net] + WIRE / 2, max(ys) + VIA / 2 + 0.05)
     drawing.square("metal4", island_x, island_y, 0.15)
 
-    # Port labels on the first track of each port
+    # Label each port on its first track
     for port in circuit.ports:
         for row in placed:
             if port in row["tracks"]:
@@ -572,9 +571,9 @@ def draw_detector(name, layout):
     return cell
 
 
-def write_schematic(name, path):
+def write_schematic(name, circuits, path):
     """The subcircuit less its estimated wire loads, which the drawn layout replaces."""
-    kept = [line for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines()
+    kept = [line for line in (circuits / f"{name}.sp").read_text().splitlines()
             if not re.match(r"\s*x\S+\s.*\bcparasitic\b", line, re.I)]
     path.write_text("\n".join(kept) + "\n")
 
@@ -582,6 +581,7 @@ def write_schematic(name, path):
 def main():
     parser = argparse.ArgumentParser(description="Draw the peak and trough detectors.")
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("--circuits", default=str(ROOT / "circuits"))
     parser.add_argument("cells", nargs="*", default=list(PLANS))
     arguments = parser.parse_args()
     out = Path(arguments.out)
@@ -589,11 +589,11 @@ def main():
     for name in arguments.cells:
         layout = db.Layout()
         layout.dbu = 0.001
-        draw_detector(name, layout)
+        draw_detector(name, layout, Path(arguments.circuits))
         path = out / f"{name}.gds"
         layout.write(str(path))
         print(f"{name}: wrote {path}")
-        write_schematic(name, out / f"{name}.sp")
+        write_schematic(name, Path(arguments.circuits), out / f"{name}.sp")
         print(f"{name}: wrote {out / (name + '.sp')} without wire loads")
 
 
