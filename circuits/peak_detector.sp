@@ -17,17 +17,19 @@ xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
 xmn_gtail gtail nbias vss vss sg13_lv_nmos w=0.4u l=4u
 
 * input pairs, the rectifier drain on the left
-* 12/4: 48 um2 for offset; wide so vgs stays near 0.15 V, which keeps gate tunnelling on the drain low
-xmn_in1 pd drain tailn vss sg13_lv_nmos w=12u l=4u
-xmn_in2 px in tailn vss sg13_lv_nmos w=12u l=4u
+* 4/12: 48 um2 for offset; narrow, because the overlap tunnelling to its drain near vdda
+* grows with width and at 12/4 sourced 4 pA into the drain at ff hot, which turned the
+* rectifier off at 3 pA
+xmn_in1 pd drain tailn vss sg13_lv_nmos w=6u l=8u
+xmn_in2 px in tailn vss sg13_lv_nmos w=6u l=8u
 * 5/3: 15 um2 for offset, bulk at vdda to cut gate current on the drain
 xmp_in1 na drain tailp vdda sg13_lv_pmos w=5u l=3u
 xmp_in2 nb in tailp vdda sg13_lv_pmos w=5u l=3u
 
 * summing mirrors
 * 8/2: weak inversion, a low vsg leaves the nmos pair headroom at 0.89 V and ss cold
-xmp_fx px px vdda vdda sg13_lv_pmos w=8u l=2u
-xmp_fx2 pd px vdda vdda sg13_lv_pmos w=8u l=2u
+xmp_fx px px vdda vdda sg13_lv_pmos w=3u l=2u
+xmp_fx2 pd px vdda vdda sg13_lv_pmos w=3u l=2u
 * 1/10: strong inversion, low gm for a small share of the offset
 xmn_fa na na vss vss sg13_lv_nmos w=1u l=10u
 xmn_fa2 gate na vss vss sg13_lv_nmos w=1u l=10u
@@ -37,8 +39,8 @@ xmn_fb2 pd nb vss vss sg13_lv_nmos w=1u l=10u
 xmn_sink1 pd nbias vss vss sg13_lv_nmos w=0.5u l=8u
 xmn_sink2 gate nbias vss vss sg13_lv_nmos w=0.5u l=8u
 * 8/2: output load, matched to the fold mirror
-xmp_load pd pd vdda vdda sg13_lv_pmos w=8u l=2u
-xmp_load2 gate pd vdda vdda sg13_lv_pmos w=8u l=2u
+xmp_load pd pd vdda vdda sg13_lv_pmos w=3u l=2u
+xmp_load2 gate pd vdda vdda sg13_lv_pmos w=3u l=2u
 xcw_gate gate vss cparasitic c=10f
 
 * rectifier pair, both gates on the amplifier output
@@ -56,6 +58,7 @@ xmn_lim rmid guard guard vss sg13_lv_nmos w=0.15u l=10u
 xcw_rmid rmid vss cparasitic c=2f
 xcw_guard guard vss cparasitic c=5f
 xcw_smid smid vss cparasitic c=2f
+xcw_lmid lmid vss cparasitic c=2f
 xcw_gx gx vss cparasitic c=2f
 xcw_boostb boostb vss cparasitic c=2f
 xcw_freezeb freezeb vss cparasitic c=2f
@@ -79,8 +82,21 @@ xmn_fzi freezeb freeze vss vss sg13_lv_nmos w=0.3u l=0.5u
 xmp_freeze gate freezeb vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xmp_bsi boostb boost vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xmn_bsi boostb boost vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_l0i leak0b leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_l0i leak0b leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_l1i leak1b leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_l1i leak1b leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* sink pair: boost and leak reach the drain only through this switch
+* leak enable for any nonzero code
+* 0.3/0.5: nor gate and inverter
+xmp_lnor1 lnor leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_lnor2 leakb leak1 lnor vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_lnor1 leakb leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_lnor2 leakb leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_leni leaken leakb vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_leni leaken leakb vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* sink pair: boost reaches the drain only through this switch
 * 0.3/0.5: switch on the drain, its source follows the hold while off
 xmn_sink drain boost smid vss sg13_lv_nmos w=0.3u l=0.5u
 * 0.3/0.5: transmission gate from the guard follower, closed while boost is low
@@ -95,23 +111,36 @@ xmn_ben smid boost bx vss sg13_lv_nmos w=0.3u l=0.5u
 * 0.5/4: 1:1 output
 xmn_bout bx iboost vss vss sg13_lv_nmos w=0.5u l=4u
 
+* leak pair: the leak has its own switch on the drain, so it acts while boost is low
+* 0.15/0.5: switch on the drain, its source follows the hold at code 0
+xmn_leak drain leaken lmid vss sg13_lv_nmos w=0.15u l=0.5u
+* 0.3/0.5: transmission gate from the guard follower, closed at code 0
+xmn_lguard lmid leakb guard vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
+
 * leak branches from the 3 nA ileak: leak0 30 pA, leak1 300 pA, both 3 nA
+* Each branch is switched at its gate, not in series, because an off series switch at ff hot
+* passes hundreds of pA, more than the 30 pA of code 1.
 * 0.5/4: diode for the 3 nA from the bias bank
 xmn_lref ileak ileak vss vss sg13_lv_nmos w=0.5u l=4u
-* 0.3/0.5: enables
-xmn_l1en smid leak0 l1x vss sg13_lv_nmos w=0.3u l=0.5u
-* four 0.15/100 in series: about 1:50 after the short-channel gain of the outputs
-xmn_l1a l1x ileak l1y vss sg13_lv_nmos w=0.15u l=100u
-xmn_l1b l1y ileak l1z vss sg13_lv_nmos w=0.15u l=100u
-xmn_l1c l1z ileak l1w vss sg13_lv_nmos w=0.15u l=100u
-xmn_l1d l1w ileak vss vss sg13_lv_nmos w=0.15u l=100u
-xmn_l2en smid leak1 l2x vss sg13_lv_nmos w=0.3u l=0.5u
-* 0.15/48: about 1:6
-xmn_l2 l2x ileak vss vss sg13_lv_nmos w=0.15u l=48u
-xmn_l3en smid leak0 l3y vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_l3en2 l3y leak1 l3x vss sg13_lv_nmos w=0.3u l=0.5u
-* 0.3/4: about 1:1, the nmos outputs run high at their larger drain voltage
-xmn_l3 l3x ileak vss vss sg13_lv_nmos w=0.3u l=4u
+* 0.3/0.5: gate switches
+xmn_g1on lg1 leak0 ileak vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g1off lg1 leak0b vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g2on lg2 leak1 ileak vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g2off lg2 leak1b vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g3on lg3 leak0 lg3x vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g3on2 lg3x leak1 ileak vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g3off lg3 leak0b vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_g3off2 lg3 leak1b vss vss sg13_lv_nmos w=0.3u l=0.5u
+* four 0.15/100 in series: about 1:100
+xmn_l1a lmid lg1 l1y vss sg13_lv_nmos w=0.15u l=100u
+xmn_l1b l1y lg1 l1z vss sg13_lv_nmos w=0.15u l=100u
+xmn_l1c l1z lg1 l1w vss sg13_lv_nmos w=0.15u l=100u
+xmn_l1d l1w lg1 vss vss sg13_lv_nmos w=0.15u l=100u
+* 0.15/48: about 1:10
+xmn_l2 lmid lg2 vss vss sg13_lv_nmos w=0.15u l=48u
+* 0.3/4: about 1:1 with the two lower codes added, the output runs high at its larger drain voltage
+xmn_l3 lmid lg3 vss vss sg13_lv_nmos w=0.3u l=4u
 
 * hold
 * 0.5/75 rhigh, about 200 kohm: the loop zero with the hold capacitor
@@ -120,7 +149,7 @@ xr_zero drain hold vss rhigh w=0.5u l=75u
 xc_hold hold vss cap_cmim w=44.72u l=44.72u
 xcw_hold hold vss cparasitic c=10f
 
-* guard follower of the hold, drives rmid and smid while their pairs are off
+* guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
 xmn_gin fd hold gtail vss sg13_lv_nmos w=0.15u l=0.5u
 xmn_gfb guard guard gtail vss sg13_lv_nmos w=0.15u l=0.5u
