@@ -37,8 +37,8 @@ xmp_fb2 nd pb vdda vdda sg13_lv_pmos w=4u l=2u
 xmp_src1 nd ib vdda vdda sg13_lv_pmos w=0.5u l=16u
 xmp_src2 gate ib vdda vdda sg13_lv_pmos w=0.5u l=16u
 * 2/12: output load; long for output resistance, as the lv nmos has little of it
-xmn_load nd nd vss vss sg13_lv_nmos w=2u l=12u
-xmn_load2 gate nd vss vss sg13_lv_nmos w=2u l=12u
+xmn_load nd nd vss vss sg13_lv_nmos w=1u l=8u
+xmn_load2 gate nd vss vss sg13_lv_nmos w=1u l=8u
 xcw_gate gate vss cparasitic c=10f
 
 * rectifier pair
@@ -58,7 +58,7 @@ xmn_rlo drain gate rmid vss sg13_lv_nmos w=0.15u l=2u
 * rectifier guard
 * 0.45/10: gate and source on rmid, so it sources its own off current, about six times
 * that of the outer rectifier device at every corner
-xmn_lim vdda rmid rmid vss sg13_lv_nmos w=0.45u l=10u
+xmn_lim vdda rmid rmid vss sg13_lv_nmos w=1.5u l=10u
 * 0.3/2: clamp to the guard follower
 xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
 
@@ -66,6 +66,7 @@ xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
 xcw_rmid rmid vss cparasitic c=2f
 xcw_guard guard vss cparasitic c=5f
 xcw_smid smid vss cparasitic c=2f
+xcw_lmid lmid vss cparasitic c=2f
 xcw_gx gx vss cparasitic c=2f
 xcw_gshift gshift vss cparasitic c=2f
 xcw_boostb boostb vss cparasitic c=2f
@@ -92,7 +93,16 @@ xmn_l0i leak0b leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
 xmp_l1i leak1b leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xmn_l1i leak1b leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* source pair: boost and leak reach the drain only through this switch
+* leak enable for any nonzero code
+* 0.3/0.5: nor gate and inverter
+xmp_lnor1 lnor leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_lnor2 leakb leak1 lnor vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_lnor1 leakb leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_lnor2 leakb leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_leni leaken leakb vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_leni leaken leakb vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* source pair: boost reaches the drain only through this switch
 * 0.3/0.5: switch on the drain, its source follows the hold while off
 xmp_source drain boostb smid vdda sg13_lv_pmos w=0.3u l=0.5u
 * 0.3/0.5: transmission gate from the guard follower, closed while boost is low
@@ -107,20 +117,33 @@ xmp_ben smid boostb bx vdda sg13_lv_pmos w=0.3u l=0.5u
 * 0.5/4: 1:1 output
 xmp_bout bx iboost vdda vdda sg13_lv_pmos w=0.5u l=4u
 
+* leak pair: the leak has its own switch on the drain, so it acts while boost is low
+* 0.15/0.5: switch on the drain, its source follows the hold at code 0
+xmp_leak drain leakb lmid vdda sg13_lv_pmos w=0.15u l=0.5u
+* 0.3/0.5: transmission gate from the guard follower, closed at code 0
+xmn_lguard lmid leakb guard vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
+
 * leak branches from the 3 nA ileak: leak0 30 pA, leak1 300 pA, both 3 nA
+* Each branch is switched at its gate, not in series, because an off series switch at ff hot
+* passes hundreds of pA, more than the 30 pA of code 1.
 * 0.5/4: diode for the 3 nA the bias bank sinks
 xmp_lref ileak ileak vdda vdda sg13_lv_pmos w=0.5u l=4u
-* 0.3/0.5: enables
-xmp_l1en smid leak0b l1x vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.3/0.5: gate switches
+xmp_g1on lg1 leak0b ileak vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g1off lg1 leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g2on lg2 leak1b ileak vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g2off lg2 leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3on lg3 leak0b lg3x vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3on2 lg3x leak1b ileak vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3off lg3 leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3off2 lg3 leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 * 0.15/100: about 1:100
-xmp_l1 l1x ileak vdda vdda sg13_lv_pmos w=0.15u l=100u
-xmp_l2en smid leak1b l2x vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l1 lmid lg1 vdda vdda sg13_lv_pmos w=0.15u l=100u
 * 0.15/12: about 1:10
-xmp_l2 l2x ileak vdda vdda sg13_lv_pmos w=0.15u l=12u
-xmp_l3en smid leak0b l3y vdda sg13_lv_pmos w=0.3u l=0.5u
-xmp_l3en2 l3y leak1b l3x vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l2 lmid lg2 vdda vdda sg13_lv_pmos w=0.15u l=12u
 * 0.45/4: about 1:1 with the two lower codes added
-xmp_l3 l3x ileak vdda vdda sg13_lv_pmos w=0.45u l=4u
+xmp_l3 lmid lg3 vdda vdda sg13_lv_pmos w=0.45u l=4u
 
 * hold
 * 0.5/45 rhigh, about 125 kohm: the loop zero with the hold capacitor; short enough that
@@ -131,7 +154,7 @@ xr_zero drain hold vss rhigh w=0.5u l=45u
 xc_hold hold vss cap_cmim w=44.72u l=44.72u
 xcw_hold hold vss cparasitic c=10f
 
-* guard follower of the hold, drives rmid and smid while their pairs are off
+* guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
 xmp_gin fd hold gtail gtail sg13_lv_pmos w=0.15u l=0.5u
 xmp_gfb guard guard gtail gtail sg13_lv_pmos w=0.15u l=0.5u
