@@ -9,9 +9,10 @@ vdet vdet 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 100n
 
-* spike source: 800 uV at 1 ms, trough first; the same inverted at 3 ms, peak first
-.param t1=1m t2=3m a=800u
-bspike src 0 v = a*((time>t1 && time<t1+0.3m) ? -0.6*sin(pi*(time-t1)/0.3m) : ((time>=t1+0.3m && time<t1+1m) ? 0.4*sin(pi*(time-t1-0.3m)/0.7m) : 0)) - a*((time>t2 && time<t2+0.3m) ? -0.6*sin(pi*(time-t2)/0.3m) : ((time>=t2+0.3m && time<t2+1m) ? 0.4*sin(pi*(time-t2-0.3m)/0.7m) : 0))
+* spike source: 800 uV at 1 ms, trough first; inverted by vpolarity in the second run, peak first
+.param t1=1m a=800u
+vpolarity polarity 0 1
+bspike src 0 v = v(polarity)*a*((time>t1 && time<t1+0.3m) ? -0.6*sin(pi*(time-t1)/0.3m) : ((time>=t1+0.3m && time<t1+1m) ? 0.4*sin(pi*(time-t1-0.3m)/0.7m) : 0))
 
 * electrode models
 re_sig src e1 20k
@@ -21,13 +22,12 @@ re_ref 0 e2 20k
 ce_ref e2 ref 1n
 rct_ref e2 ref 10G
 
-* controls: boost released at each spike start, freeze after each read window
+* controls: boost released at the spike start
 vmode mode_src 0 {vddd}
 rmode mode_src mode 10k
-vboost boost_src 0 pwl(0 {vddd} 1m {vddd} 1.00001m 0 2.2m 0 2.20001m {vddd} 3m {vddd} 3.00001m 0)
+vboost boost_src 0 pwl(0 {vddd} 1m {vddd} 1.00001m 0)
 rboost boost_src boost 10k
-vfreeze freeze_src 0 pwl(0 0 2.1m 0 2.10001m {vddd} 2.15m {vddd} 2.15001m 0 4.1m 0 4.10001m {vddd} 4.15m {vddd} 4.15001m 0)
-rfreeze freeze_src freeze 10k
+rfreeze freeze 0 10k
 rleak0 leak0 0 10k
 rleak1 leak1 0 10k
 
@@ -63,34 +63,107 @@ xw_freeze freeze 0 cparasitic c=15f
 .control
 set num_threads=1
 save v(amp_out) v(peak) v(trough)
-tran 0.5u 4.2m 0 0.5u
 
-* trough first: the trough hold, from the start of the peak phase to 100 us after the spike
-meas tran tr_ref find v(trough) at=1.3m
-meas tran tr_max max v(trough) from=1.3m to=2.1m
-meas tran tr_min min v(trough) from=1.3m to=2.1m
+* trough first, each run from its own operating point
+tran 0.5u 2.1m 0 0.5u
+let sentinel = -1e3
+foreach name amax amin wmax wmin ref hmax hmin
+  let $name = sentinel
+end
+meas tran amax max v(amp_out) from=1m to=2m
+meas tran amin min v(amp_out) from=1m to=2m
+meas tran wmax max v(amp_out) from=0 to=1m
+meas tran wmin min v(amp_out) from=0 to=1m
 
-* peak first: the peak hold, from the start of the trough phase to 100 us after the spike
-meas tran pk_ref find v(peak) at=3.3m
-meas tran pk_max max v(peak) from=3.3m to=4.1m
-meas tran pk_min min v(peak) from=3.3m to=4.1m
+* the trough hold, from the start of the peak phase to 100 us after the spike
+meas tran ref find v(trough) at=1.3m
+meas tran hmax max v(trough) from=1.3m to=2.1m
+meas tran hmin min v(trough) from=1.3m to=2.1m
+let measured = 1
+foreach name amax amin wmax wmin ref hmax hmin
+  if $name = sentinel
+    echo "error: measure $name failed, trough first"
+    let measured = 0
+  end
+end
+let amp_swing_ratio_trough_first = (amax - amin)/(100*800u)
+let baseline_drift_mv_trough_first = 1000*(wmax - wmin)
+print amp_swing_ratio_trough_first baseline_drift_mv_trough_first
+let settled = 0
+if measured
+  if amp_swing_ratio_trough_first >= 0.5
+    if baseline_drift_mv_trough_first < 1
+      let settled = 1
+    end
+  end
+end
+set settled_trough_first = $&settled
+let move = abs(hmax - ref)
+if abs(hmin - ref) > move
+  let move = abs(hmin - ref)
+end
+let move_mv = 1000*move
+set move_trough_first = $&move_mv
 
-let move_trough = abs(tr_max - tr_ref)
-if abs(tr_min - tr_ref) > move_trough
-  let move_trough = abs(tr_min - tr_ref)
+* peak first
+alter vpolarity dc = -1
+tran 0.5u 2.1m 0 0.5u
+let sentinel = -1e3
+foreach name amax amin wmax wmin ref hmax hmin
+  let $name = sentinel
 end
-let move_peak = abs(pk_max - pk_ref)
-if abs(pk_min - pk_ref) > move_peak
-  let move_peak = abs(pk_min - pk_ref)
+meas tran amax max v(amp_out) from=1m to=2m
+meas tran amin min v(amp_out) from=1m to=2m
+meas tran wmax max v(amp_out) from=0 to=1m
+meas tran wmin min v(amp_out) from=0 to=1m
+
+* the peak hold, from the start of the trough phase to 100 us after the spike
+meas tran ref find v(peak) at=1.3m
+meas tran hmax max v(peak) from=1.3m to=2.1m
+meas tran hmin min v(peak) from=1.3m to=2.1m
+let measured = 1
+foreach name amax amin wmax wmin ref hmax hmin
+  if $name = sentinel
+    echo "error: measure $name failed, peak first"
+    let measured = 0
+  end
 end
-let coupling_mv = 1000*move_trough
-if move_peak > move_trough
-  let coupling_mv = 1000*move_peak
+let amp_swing_ratio_peak_first = (amax - amin)/(100*800u)
+let baseline_drift_mv_peak_first = 1000*(wmax - wmin)
+print amp_swing_ratio_peak_first baseline_drift_mv_peak_first
+let settled = 0
+if measured
+  if amp_swing_ratio_peak_first >= 0.5
+    if baseline_drift_mv_peak_first < 1
+      let settled = 1
+    end
+  end
 end
-let trough_move_mv = 1000*move_trough
-let peak_move_mv = 1000*move_peak
-print coupling_mv
-print trough_move_mv
-print peak_move_mv
+set settled_peak_first = $&settled
+let move = abs(hmax - ref)
+if abs(hmin - ref) > move
+  let move = abs(hmin - ref)
+end
+let move_mv = 1000*move
+set move_peak_first = $&move_mv
+
+* coupling, only from an amplifier settled in both runs
+if $settled_trough_first = 1
+  if $settled_peak_first = 1
+    let trough_move_mv = $move_trough_first
+    let peak_move_mv = $move_peak_first
+    let coupling_mv = trough_move_mv
+    if peak_move_mv > trough_move_mv
+      let coupling_mv = peak_move_mv
+    end
+    print coupling_mv
+    print trough_move_mv
+    print peak_move_mv
+  else
+    echo "error: the amplifier did not settle before the peak-first spike, no coupling_mv"
+  end
+else
+  echo "error: the amplifier did not settle before the trough-first spike, no coupling_mv"
+end
 .endc
 .end
