@@ -1,15 +1,25 @@
 #!/usr/bin/env python3
 """Detector loop gain by double injection."""
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # Rectifier current drawn at the hold with boost low, then boost without and with leak code 3
 CURRENTS = [("3 pA", "3p", 0, 0), ("30 pA", "30p", 0, 0), ("0.3 nA", "0.3n", 0, 0),
             ("1 nA", "1n", 0, 0), ("3 nA", "3n", 0, 0), ("10 nA", "10n", 0, 0),
             ("boost", "0", 1, 0), ("boost and leak code 3", "0", 1, 1)]
+SIDES = {"p": "peak", "t": "trough"}
+COLUMNS = ["frequency"] + [f"{part}_{name}_{side}" for side in SIDES
+                           for name in ("output", "probe", "current") for part in ("re", "im")]
+
+
+class MeasurementError(Exception):
+    """A loop record that cannot be measured."""
 
 
 def probe_copy(netlist, name):
@@ -38,7 +48,90 @@ def probe_copy(netlist, name):
     return f".subckt {name}_probe {' '.join(ports)} gate gate_rect\n" + "\n".join(lines) + f"\n.ends {name}_probe\n"
 
 
-def deck(header, netlist):
+def loop_gain(output, probe, current):
+    """Return the loop gain from the two injections (Middlebrook).
+
+    output and probe are the voltages on both sides of the injecting source in the voltage
+    run, current is the current into the loop side of the probe in the current run.
+    """
+    voltage_ratio = -output / probe
+    current_ratio = -(current - 1) / current
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, gain):
+    """Return (crossing in Hz, phase margin in degrees) at the last fall of |gain| through 1.
+
+    A loop whose gain never falls through 1 has no crossing and raises MeasurementError.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 2 or len(gain) != len(frequency):
+        raise MeasurementError("loop record has fewer than two points or unequal columns")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("loop record holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("loop record frequencies are not positive and rising")
+    if np.any(gain == 0):
+        raise MeasurementError("loop record holds a zero gain")
+    level = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    falls = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if len(falls) == 0:
+        raise MeasurementError("no unity-gain crossing")
+    k = falls[-1]
+    fraction = level[k] / (level[k] - level[k + 1])
+    crossing = math.exp(math.log(frequency[k]) + fraction * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    return crossing, 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+
+
+def read_record(path):
+    """Return the columns of one wrdata record as a dict of arrays."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"loop record {path} missing: {error}") from error
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise MeasurementError(f"loop record {path} is empty")
+    names = rows[0]
+    if len(names) != len(COLUMNS):
+        raise MeasurementError(f"loop record {path} has {len(names)} columns, expected {len(COLUMNS)}")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"loop record {path} holds a value that is not a number") from error
+    if table.ndim != 2 or table.shape[1] != len(COLUMNS):
+        raise MeasurementError(f"loop record {path} has rows of unequal length")
+    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def measure(path):
+    """Return {side: (crossing, margin)} for one record; a missing crossing gives (0, 0)."""
+    record = read_record(path)
+    result = {}
+    for side in SIDES:
+        parts = [record[f"re_{name}_{side}"] + 1j * record[f"im_{name}_{side}"]
+                 for name in ("output", "probe", "current")]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gain = loop_gain(*parts)
+        try:
+            result[side] = phase_margin(record["frequency"], gain)
+        except MeasurementError as error:
+            if str(error) != "no unity-gain crossing":
+                raise MeasurementError(f"{path}: {error}") from error
+            result[side] = (0.0, 0.0)
+    return result
+
+
+def worst(margins):
+    """Return the smallest margin of a list."""
+    if not margins:
+        raise MeasurementError("no margins to compare")
+    return min(margins)
+
+
+def deck(header, netlist, folder):
     text = [f"detector loop gain\n.include {header}\n.include {netlist}",
             probe_copy(Path(netlist).read_text(), "peak_detector"),
             probe_copy(Path(netlist).read_text(), "trough_detector"),
@@ -91,6 +184,9 @@ rdc_trough in trough 1G
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 op
 let vddd_value = v(vddd)
 set high = $&vddd_value
@@ -115,48 +211,41 @@ set high = $&vddd_value
         text.append("alter vinj_p acmag = 0\nalter vinj_t acmag = 0\nalter iinj_p acmag = 1\nalter iinj_t acmag = 1")
         text.append("ac dec 40 1 1e9")
         plot += 1
-        for side in ("p", "t"):
-            text.append(f"""let tv_{side} = -{voltage}.v(gate_{side})/{voltage}.v(gate_rect_{side})
-let il_{side} = -i(vinj_{side})
-let ti_{side} = -(il_{side} - 1)/il_{side}
-let loop_{side} = (tv_{side}*ti_{side} - 1)/(tv_{side} + ti_{side} + 2)
-let mag_{side} = abs(loop_{side})
-let phase_{side} = 180/pi*cph(loop_{side})
-let peak_gain_{side} = vecmax(mag_{side})
-if peak_gain_{side} > 1
-  meas ac fc_{side} when mag_{side}=1 fall=last
-  meas ac pc_{side} find phase_{side} at=fc_{side}
-  let pm_{side} = 180 + pc_{side}
-else
-  echo "note: no unity-gain crossing on side {side} at {name}, the loop is open there, scored as a failure at 0 deg"
-  let fc_{side} = 0
-  let pm_{side} = 0
-end
-set pm_{side}{index} = $&pm_{side}""")
-        text.append("print fc_p pm_p fc_t pm_t")
-    text.append("\n* worst current of each detector\nlet peak_pm_deg = $pm_p0\nlet trough_pm_deg = $pm_t0")
-    for index in range(1, len(CURRENTS)):
-        for side, figure in (("p", "peak_pm_deg"), ("t", "trough_pm_deg")):
-            text.append(f"if $pm_{side}{index} < {figure}\n  let {figure} = $pm_{side}{index}\nend")
-    text.append("print peak_pm_deg\nprint trough_pm_deg\n.endc\n.end\n")
+        vectors = []
+        for side in SIDES:
+            text.append(f"let output_{side} = {voltage}.v(gate_{side})\n"
+                        f"let probe_{side} = {voltage}.v(gate_rect_{side})\n"
+                        f"let current_{side} = -i(vinj_{side})")
+            vectors += [f"output_{side}", f"probe_{side}", f"current_{side}"]
+        text.append(f"wrdata {folder / f'loop_{index}.txt'} {' '.join(vectors)}")
+    text.append(".endc\n.end\n")
     return "\n".join(text)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / "detector_loop.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    for index in range(len(CURRENTS)):
+        (folder / f"loop_{index}.txt").unlink(missing_ok=True)
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder))
     print(f"detector_loop: running {path}")
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "detector_loop.log").write_text(run.stdout + run.stderr)
-    figures = dict(re.findall(r"^((?:peak|trough)_pm_deg) = (\S+)$", run.stdout, re.M))
-    failed = run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", run.stdout + run.stderr, re.M)
-    if failed or len(figures) != 2:
+    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", run.stdout + run.stderr, re.M):
         sys.exit(f"detector_loop: simulation failed, see {folder / 'detector_loop.log'}")
-    for line in re.findall(r"^(?:(?:fc|pm)_[pt] = |note: ).*$", run.stdout, re.M):
-        print(line)
-    for name in ("peak_pm_deg", "trough_pm_deg"):
-        print(f"{name} = {float(figures[name]):.4g}")
+    margins = {side: [] for side in SIDES}
+    for index, (name, *_) in enumerate(CURRENTS):
+        try:
+            result = measure(folder / f"loop_{index}.txt")
+        except MeasurementError as error:
+            sys.exit(f"detector_loop: {error}")
+        for side, (crossing, margin) in result.items():
+            if crossing == 0:
+                print(f"note: no unity-gain crossing on the {SIDES[side]} loop at {name}, scored as 0 deg")
+            print(f"detector_loop: {SIDES[side]} at {name}: crossing {crossing:.4g} Hz, margin {margin:.4g} deg")
+            margins[side].append(margin)
+    print(f"peak_pm_deg = {worst(margins['p']):.4g}")
+    print(f"trough_pm_deg = {worst(margins['t']):.4g}")
 
 
 if __name__ == "__main__":
