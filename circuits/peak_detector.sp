@@ -66,8 +66,8 @@ xcw_freezeb freezeb vss cparasitic c=2f
 * boost gain reduction
 * While boost is high the output is tied to a replica of the boosted rectifier gate.
 * The lower loop gain keeps the phase margin at 10 to 13 nA without moving the hold.
-* 0.15/6: 5 nA replica current
-xmn_greplica gx nbias vss vss sg13_lv_nmos w=0.15u l=6u
+* 0.15/9: about 3.3 nA replica current; at 5 nA the boosted hold sat 6 mV high at ff hot
+xmn_greplica gx nbias vss vss sg13_lv_nmos w=0.15u l=9u
 * 0.15/20 and 0.15/4: the rectifier pair at half its current density
 xmp_greplica1 gy gx vdda vdda sg13_lv_pmos w=0.15u l=20u
 xmp_greplica2 gx gx gy vdda sg13_lv_pmos w=0.15u l=4u
