@@ -17,9 +17,9 @@ xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
 xmn_gtail gtail nbias vss vss sg13_lv_nmos w=0.4u l=4u
 
 * input pairs, the rectifier drain on the left
-* 4/12: 48 um2 for offset; narrow, because the overlap tunnelling to its drain near vdda
-* grows with width and at 12/4 sourced 4 pA into the drain at ff hot, which turned the
-* rectifier off at 3 pA
+* 6/8: 48 um2 for offset. At 12/4 the overlap tunnelling to its drain near vdda sourced 4 pA
+* into the drain at ff hot and turned the rectifier off at 3 pA; at 4/12 the channel
+* tunnelling of the higher vgs sank 3.6 pA. 6/8 leaves under 1 pA.
 xmn_in1 pd drain tailn vss sg13_lv_nmos w=6u l=8u
 xmn_in2 px in tailn vss sg13_lv_nmos w=6u l=8u
 * 5/3: 15 um2 for offset, bulk at vdda to cut gate current on the drain
@@ -27,7 +27,8 @@ xmp_in1 na drain tailp vdda sg13_lv_pmos w=5u l=3u
 xmp_in2 nb in tailp vdda sg13_lv_pmos w=5u l=3u
 
 * summing mirrors
-* 8/2: weak inversion, a low vsg leaves the nmos pair headroom at 0.89 V and ss cold
+* 3/2: weak inversion for headroom at 0.89 V and ss cold; small, because the pole on pd sat
+* near the loop crossing at 10 nA (8/2 gave 42 degrees at ff hot)
 xmp_fx px px vdda vdda sg13_lv_pmos w=3u l=2u
 xmp_fx2 pd px vdda vdda sg13_lv_pmos w=3u l=2u
 * 1/10: strong inversion, low gm for a small share of the offset
@@ -38,7 +39,7 @@ xmn_fb2 pd nb vss vss sg13_lv_nmos w=1u l=10u
 * 0.5/8: 25 nA standing current, keeps the output biased when the pmos pair is off
 xmn_sink1 pd nbias vss vss sg13_lv_nmos w=0.5u l=8u
 xmn_sink2 gate nbias vss vss sg13_lv_nmos w=0.5u l=8u
-* 8/2: output load, matched to the fold mirror
+* 3/2: output load, matched to the fold mirror
 xmp_load pd pd vdda vdda sg13_lv_pmos w=3u l=2u
 xmp_load2 gate pd vdda vdda sg13_lv_pmos w=3u l=2u
 xcw_gate gate vss cparasitic c=10f

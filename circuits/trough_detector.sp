@@ -36,7 +36,8 @@ xmp_fb2 nd pb vdda vdda sg13_lv_pmos w=4u l=2u
 * 0.5/16: 25 nA standing current, keeps the output biased when the pmos pair is off
 xmp_src1 nd ib vdda vdda sg13_lv_pmos w=0.5u l=16u
 xmp_src2 gate ib vdda vdda sg13_lv_pmos w=0.5u l=16u
-* 2/12: output load; long for output resistance, as the lv nmos has little of it
+* 1/8: output load; long for output resistance, as the lv nmos has little of it, and small,
+* because at 2/12 the pole on nd cost the loop 8 degrees at 10 nA
 xmn_load nd nd vss vss sg13_lv_nmos w=1u l=8u
 xmn_load2 gate nd vss vss sg13_lv_nmos w=1u l=8u
 xcw_gate gate vss cparasitic c=10f
@@ -56,8 +57,9 @@ xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=20u
 xmn_rlo drain gate rmid vss sg13_lv_nmos w=0.15u l=2u
 
 * rectifier guard
-* 0.45/10: gate and source on rmid, so it sources its own off current, about six times
-* that of the outer rectifier device at every corner
+* 1.5/10: gate and source on rmid, so it sources its own off current. At 0.45/10 it passed
+* less than the outer rectifier device at ff hot (0.4 against 1.3 nA), whose gate the shift
+* follower leaves near 30 mV.
 xmn_lim vdda rmid rmid vss sg13_lv_nmos w=1.5u l=10u
 * 0.3/2: clamp to the guard follower
 xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
