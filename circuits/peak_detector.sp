@@ -83,10 +83,6 @@ xmn_fzi freezeb freeze vss vss sg13_lv_nmos w=0.3u l=0.5u
 xmp_freeze gate freezeb vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xmp_bsi boostb boost vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xmn_bsi boostb boost vss vss sg13_lv_nmos w=0.3u l=0.5u
-xmp_l0i leak0b leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xmn_l0i leak0b leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
-xmp_l1i leak1b leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xmn_l1i leak1b leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * leak enable for any nonzero code
 * 0.3/0.5: nor gate and inverter
@@ -120,28 +116,30 @@ xmn_lguard lmid leakb guard vss sg13_lv_nmos w=0.3u l=0.5u
 xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
 
 * leak branches from the 3 nA ileak: leak0 30 pA, leak1 300 pA, both 3 nA
-* Each branch is switched at its gate, not in series, because an off series switch at ff hot
-* passes hundreds of pA, more than the 30 pA of code 1.
+* At ff hot the 3 nA diode sits near 25 mV, so an nmos branch with a grounded gate or an off
+* foot switch still passes hundreds of pA, more than the 30 pA of code 1. An off branch
+* therefore has its foot pulled to vdda, which leaves its gate well below both its ends.
 * 0.5/4: diode for the 3 nA from the bias bank
 xmn_lref ileak ileak vss vss sg13_lv_nmos w=0.5u l=4u
-* 0.3/0.5: gate switches
-xmn_g1on lg1 leak0 ileak vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g1off lg1 leak0b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g2on lg2 leak1 ileak vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g2off lg2 leak1b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g3on lg3 leak0 lg3x vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g3on2 lg3x leak1 ileak vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g3off lg3 leak0b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xmn_g3off2 lg3 leak1b vss vss sg13_lv_nmos w=0.3u l=0.5u
-* four 0.15/100 in series: about 1:100
-xmn_l1a lmid lg1 l1y vss sg13_lv_nmos w=0.15u l=100u
-xmn_l1b l1y lg1 l1z vss sg13_lv_nmos w=0.15u l=100u
-xmn_l1c l1z lg1 l1w vss sg13_lv_nmos w=0.15u l=100u
-xmn_l1d l1w lg1 vss vss sg13_lv_nmos w=0.15u l=100u
-* 0.15/48: about 1:10
-xmn_l2 lmid lg2 vss vss sg13_lv_nmos w=0.15u l=48u
+* four 0.15/150 in series: about 1:100 (four 0.15/100 gave 1:40)
+xmn_l1a lmid ileak l1y vss sg13_lv_nmos w=0.15u l=150u
+xmn_l1b l1y ileak l1z vss sg13_lv_nmos w=0.15u l=150u
+xmn_l1c l1z ileak l1w vss sg13_lv_nmos w=0.15u l=150u
+xmn_l1d l1w ileak l1x vss sg13_lv_nmos w=0.15u l=150u
+* 0.15/90: about 1:10 (0.15/48 gave 1:6)
+xmn_l2 lmid ileak l2x vss sg13_lv_nmos w=0.15u l=90u
 * 0.3/4: about 1:1 with the two lower codes added, the output runs high at its larger drain voltage
-xmn_l3 lmid lg3 vss vss sg13_lv_nmos w=0.3u l=4u
+xmn_l3 lmid ileak l3x vss sg13_lv_nmos w=0.3u l=4u
+* 0.3/0.5: foot switches
+xmn_l1en l1x leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_l2en l2x leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_l3en l3x leak0 l3y vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_l3en2 l3y leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.3/0.5: foot lifts of the off branches
+xmp_l1off l1x leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l2off l2x leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l3off l3x leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l3off2 l3x leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 
 * hold
 * 0.5/75 rhigh, about 200 kohm: the loop zero with the hold capacitor
