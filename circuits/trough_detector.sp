@@ -51,8 +51,9 @@ xcw_gate gate vss cparasitic c=10f
 xmn_shift vdda gate gshift vss sg13_lv_nmos w=1.2u l=1u
 * 0.8/4: 40 nA follower bias
 xmn_shiftbias gshift nbias vss vss sg13_lv_nmos w=0.8u l=4u
-* 0.15/20: weak, for a low off current at ff hot
-xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=20u
+* 0.15/40: weak, for a low off current at ff hot; at 0.15/20 it passed 1.3 nA there with its
+* gate near 30 mV, and the held trough sat 3.7 mV below the amplifier minimum at 150 uV
+xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=40u
 * 0.15/2: small gate and overlap on the drain
 xmn_rlo drain gate rmid vss sg13_lv_nmos w=0.15u l=2u
 
@@ -78,9 +79,9 @@ xcw_boostb boostb vss cparasitic c=2f
 * The lower loop gain keeps the phase margin at 10 to 13 nA without moving the hold.
 * 0.2/4: 20 nA replica current
 xmp_greplica gx ib vdda vdda sg13_lv_pmos w=0.2u l=4u
-* 0.6/1 and 0.3/20: follower and outer rectifier device at their boosted current density
+* 0.6/1 and 0.3/40: follower and outer rectifier device at their boosted current density
 xmn_greplica1 gx gx gy vss sg13_lv_nmos w=0.6u l=1u
-xmn_greplica2 gy gy vss vss sg13_lv_nmos w=0.3u l=20u
+xmn_greplica2 gy gy vss vss sg13_lv_nmos w=0.3u l=40u
 * 0.3/0.5: switch
 xmn_gsw gate boost gx vss sg13_lv_nmos w=0.3u l=0.5u
 
