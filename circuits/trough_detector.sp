@@ -36,9 +36,10 @@ xmp_fb2 nd pb vdda vdda sg13_lv_pmos w=4u l=2u
 * 0.5/16: 25 nA standing current, keeps the output biased when the pmos pair is off
 xmp_src1 nd ib vdda vdda sg13_lv_pmos w=0.5u l=16u
 xmp_src2 gate ib vdda vdda sg13_lv_pmos w=0.5u l=16u
-* 2/12: output load; long for output resistance, as the lv nmos has little of it
-xmn_load nd nd vss vss sg13_lv_nmos w=2u l=12u
-xmn_load2 gate nd vss vss sg13_lv_nmos w=2u l=12u
+* 1/8: output load; long for output resistance, as the lv nmos has little of it, and small,
+* because at 2/12 the pole on nd cost the loop 8 degrees at 10 nA
+xmn_load nd nd vss vss sg13_lv_nmos w=1u l=8u
+xmn_load2 gate nd vss vss sg13_lv_nmos w=1u l=8u
 xcw_gate gate vss cparasitic c=10f
 
 * rectifier pair
@@ -50,15 +51,17 @@ xcw_gate gate vss cparasitic c=10f
 xmn_shift vdda gate gshift vss sg13_lv_nmos w=1.2u l=1u
 * 0.8/4: 40 nA follower bias
 xmn_shiftbias gshift nbias vss vss sg13_lv_nmos w=0.8u l=4u
-* 0.15/20: weak, for a low off current at ff hot
-xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=20u
+* 0.15/40: weak, for a low off current at ff hot; at 0.15/20 it passed 1.3 nA there with its
+* gate near 30 mV, and the held trough sat 3.7 mV below the amplifier minimum at 150 uV
+xmn_rup rmid gshift vss vss sg13_lv_nmos w=0.15u l=40u
 * 0.15/2: small gate and overlap on the drain
 xmn_rlo drain gate rmid vss sg13_lv_nmos w=0.15u l=2u
 
 * rectifier guard
-* 0.45/10: gate and source on rmid, so it sources its own off current, about six times
-* that of the outer rectifier device at every corner
-xmn_lim vdda rmid rmid vss sg13_lv_nmos w=0.45u l=10u
+* 1.5/10: gate and source on rmid, so it sources its own off current. At 0.45/10 it passed
+* less than the outer rectifier device at ff hot (0.4 against 1.3 nA), whose gate the shift
+* follower leaves near 30 mV.
+xmn_lim vdda rmid rmid vss sg13_lv_nmos w=1.5u l=10u
 * 0.3/2: clamp to the guard follower
 xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
 
@@ -66,6 +69,7 @@ xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
 xcw_rmid rmid vss cparasitic c=2f
 xcw_guard guard vss cparasitic c=5f
 xcw_smid smid vss cparasitic c=2f
+xcw_lmid lmid vss cparasitic c=2f
 xcw_gx gx vss cparasitic c=2f
 xcw_gshift gshift vss cparasitic c=2f
 xcw_boostb boostb vss cparasitic c=2f
@@ -75,9 +79,9 @@ xcw_boostb boostb vss cparasitic c=2f
 * The lower loop gain keeps the phase margin at 10 to 13 nA without moving the hold.
 * 0.2/4: 20 nA replica current
 xmp_greplica gx ib vdda vdda sg13_lv_pmos w=0.2u l=4u
-* 0.6/1 and 0.3/20: follower and outer rectifier device at their boosted current density
+* 0.6/1 and 0.3/40: follower and outer rectifier device at their boosted current density
 xmn_greplica1 gx gx gy vss sg13_lv_nmos w=0.6u l=1u
-xmn_greplica2 gy gy vss vss sg13_lv_nmos w=0.3u l=20u
+xmn_greplica2 gy gy vss vss sg13_lv_nmos w=0.3u l=40u
 * 0.3/0.5: switch
 xmn_gsw gate boost gx vss sg13_lv_nmos w=0.3u l=0.5u
 
@@ -92,7 +96,16 @@ xmn_l0i leak0b leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
 xmp_l1i leak1b leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xmn_l1i leak1b leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* source pair: boost and leak reach the drain only through this switch
+* leak enable for any nonzero code
+* 0.3/0.5: nor gate and inverter
+xmp_lnor1 lnor leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_lnor2 leakb leak1 lnor vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_lnor1 leakb leak0 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn_lnor2 leakb leak1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_leni leaken leakb vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmn_leni leaken leakb vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* source pair: boost reaches the drain only through this switch
 * 0.3/0.5: switch on the drain, its source follows the hold while off
 xmp_source drain boostb smid vdda sg13_lv_pmos w=0.3u l=0.5u
 * 0.3/0.5: transmission gate from the guard follower, closed while boost is low
@@ -107,20 +120,33 @@ xmp_ben smid boostb bx vdda sg13_lv_pmos w=0.3u l=0.5u
 * 0.5/4: 1:1 output
 xmp_bout bx iboost vdda vdda sg13_lv_pmos w=0.5u l=4u
 
+* leak pair: the leak has its own switch on the drain, so it acts while boost is low
+* 0.15/0.5: switch on the drain, its source follows the hold at code 0
+xmp_leak drain leakb lmid vdda sg13_lv_pmos w=0.15u l=0.5u
+* 0.3/0.5: transmission gate from the guard follower, closed at code 0
+xmn_lguard lmid leakb guard vss sg13_lv_nmos w=0.3u l=0.5u
+xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
+
 * leak branches from the 3 nA ileak: leak0 30 pA, leak1 300 pA, both 3 nA
+* Each branch is switched at its gate, not in series, because an off series switch at ff hot
+* passes hundreds of pA, more than the 30 pA of code 1.
 * 0.5/4: diode for the 3 nA the bias bank sinks
 xmp_lref ileak ileak vdda vdda sg13_lv_pmos w=0.5u l=4u
-* 0.3/0.5: enables
-xmp_l1en smid leak0b l1x vdda sg13_lv_pmos w=0.3u l=0.5u
+* 0.3/0.5: gate switches
+xmp_g1on lg1 leak0b ileak vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g1off lg1 leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g2on lg2 leak1b ileak vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g2off lg2 leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3on lg3 leak0b lg3x vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3on2 lg3x leak1b ileak vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3off lg3 leak0 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_g3off2 lg3 leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 * 0.15/100: about 1:100
-xmp_l1 l1x ileak vdda vdda sg13_lv_pmos w=0.15u l=100u
-xmp_l2en smid leak1b l2x vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l1 lmid lg1 vdda vdda sg13_lv_pmos w=0.15u l=100u
 * 0.15/12: about 1:10
-xmp_l2 l2x ileak vdda vdda sg13_lv_pmos w=0.15u l=12u
-xmp_l3en smid leak0b l3y vdda sg13_lv_pmos w=0.3u l=0.5u
-xmp_l3en2 l3y leak1b l3x vdda sg13_lv_pmos w=0.3u l=0.5u
+xmp_l2 lmid lg2 vdda vdda sg13_lv_pmos w=0.15u l=12u
 * 0.45/4: about 1:1 with the two lower codes added
-xmp_l3 l3x ileak vdda vdda sg13_lv_pmos w=0.45u l=4u
+xmp_l3 lmid lg3 vdda vdda sg13_lv_pmos w=0.45u l=4u
 
 * hold
 * 0.5/45 rhigh, about 125 kohm: the loop zero with the hold capacitor; short enough that
@@ -131,7 +157,7 @@ xr_zero drain hold vss rhigh w=0.5u l=45u
 xc_hold hold vss cap_cmim w=44.72u l=44.72u
 xcw_hold hold vss cparasitic c=10f
 
-* guard follower of the hold, drives rmid and smid while their pairs are off
+* guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
 xmp_gin fd hold gtail gtail sg13_lv_pmos w=0.15u l=0.5u
 xmp_gfb guard guard gtail gtail sg13_lv_pmos w=0.15u l=0.5u
