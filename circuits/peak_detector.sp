@@ -42,7 +42,6 @@ xmn_sink2 gate nbias vss vss sg13_lv_nmos w=0.5u l=8u
 * 3/2: output load, matched to the fold mirror
 xmp_load pd pd vdda vdda sg13_lv_pmos w=3u l=2u
 xmp_load2 gate pd vdda vdda sg13_lv_pmos w=3u l=2u
-xcw_gate gate vss cparasitic c=10f
 
 * rectifier pair, both gates on the amplifier output
 * 0.15/10: weak, so its off current stays in the pA range at ff hot
@@ -54,15 +53,6 @@ xmp_rlo drain gate rmid vdda sg13_lv_pmos w=0.15u l=2u
 * 0.15/10: gate and source on the guard, so it passes at most its own off current,
 * which is far above the off current of the pmos pair at every corner
 xmn_lim rmid guard guard vss sg13_lv_nmos w=0.15u l=10u
-
-* wire loads on the small internal nodes
-xcw_rmid rmid vss cparasitic c=2f
-xcw_guard guard vss cparasitic c=5f
-xcw_smid smid vss cparasitic c=2f
-xcw_lmid lmid vss cparasitic c=2f
-xcw_gx gx vss cparasitic c=2f
-xcw_boostb boostb vss cparasitic c=2f
-xcw_freezeb freezeb vss cparasitic c=2f
 
 * boost gain reduction
 * While boost is high the output is tied to a replica of the boosted rectifier gate.
@@ -146,7 +136,6 @@ xmp_l3off2 l3x leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xr_zero drain hold vss rhigh w=0.5u l=75u
 * 44.72/44.72: 3 pF
 xc_hold hold vss cap_cmim w=44.72u l=44.72u
-xcw_hold hold vss cparasitic c=10f
 
 * guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV

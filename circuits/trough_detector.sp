@@ -40,7 +40,6 @@ xmp_src2 gate ib vdda vdda sg13_lv_pmos w=0.5u l=16u
 * because at 2/12 the pole on nd cost the loop 8 degrees at 10 nA
 xmn_load nd nd vss vss sg13_lv_nmos w=1u l=8u
 xmn_load2 gate nd vss vss sg13_lv_nmos w=1u l=8u
-xcw_gate gate vss cparasitic c=10f
 
 * rectifier pair
 * The outer gate is shifted down by a follower. The amplifier output only reaches about
@@ -64,15 +63,6 @@ xmn_rlo drain gate rmid vss sg13_lv_nmos w=0.15u l=2u
 xmn_lim vdda rmid rmid vss sg13_lv_nmos w=1.5u l=10u
 * 0.3/2: clamp to the guard follower
 xmn_clamp rmid rmid guard vss sg13_lv_nmos w=0.3u l=2u
-
-* wire loads on the small internal nodes
-xcw_rmid rmid vss cparasitic c=2f
-xcw_guard guard vss cparasitic c=5f
-xcw_smid smid vss cparasitic c=2f
-xcw_lmid lmid vss cparasitic c=2f
-xcw_gx gx vss cparasitic c=2f
-xcw_gshift gshift vss cparasitic c=2f
-xcw_boostb boostb vss cparasitic c=2f
 
 * boost gain reduction
 * While boost is high the output is tied to a replica of the boosted rectifier gate.
@@ -155,7 +145,6 @@ xmp_l3 lmid lg3 vdda vdda sg13_lv_pmos w=0.45u l=4u
 xr_zero drain hold vss rhigh w=0.5u l=45u
 * 44.72/44.72: 3 pF
 xc_hold hold vss cap_cmim w=44.72u l=44.72u
-xcw_hold hold vss cparasitic c=10f
 
 * guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
