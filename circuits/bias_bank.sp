@@ -9,11 +9,11 @@
 xn_refb c_ref iref vss vss sg13_lv_nmos w=5u l=20u ng=10
 xn_reft iref cg c_ref vss sg13_lv_nmos w=200u l=2u ng=10
 
-* amplifier current, 30 nA always and 150 nA more in spike mode
+* amplifier current, 30 nA always and 270 nA more in spike mode
 xn_lna0b c_lna0 iref vss vss sg13_lv_nmos w=1.5u l=20u ng=3
 xn_lna0t ib_lna cg c_lna0 vss sg13_lv_nmos w=60u l=2u ng=3
-xn_lna1b c_lna1 gbs vss vss sg13_lv_nmos w=7.5u l=20u ng=15
-xn_lna1t ib_lna cg c_lna1 vss sg13_lv_nmos w=300u l=2u ng=15
+xn_lna1b c_lna1 gbs vss vss sg13_lv_nmos w=13.5u l=20u ng=27
+xn_lna1t ib_lna cg c_lna1 vss sg13_lv_nmos w=540u l=2u ng=27
 
 * detector and comparator sinks
 xn_peakb c_peak iref vss vss sg13_lv_nmos w=5u l=20u ng=10

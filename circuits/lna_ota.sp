@@ -11,8 +11,8 @@ xmt tail ib vdda vdda sg13_lv_pmos w=10u l=4u ng=5
 * input pair
 * 100/2 in ten fingers: 200 um2 of flicker area, weak inversion; gate tunnelling grows with
 * area, so the feedback capacitors in lna are 1 pF to hold the lower corner
-xm1 n1 inn tail tail sg13_lv_pmos w=100u l=2u ng=10
-xm2 n2 inp tail tail sg13_lv_pmos w=100u l=2u ng=10
+xm1 n1 inn tail tail sg13_lv_pmos w=50u l=4u ng=5
+xm2 n2 inp tail tail sg13_lv_pmos w=50u l=4u ng=5
 
 * nmos loads, self-cascoded
 * 1/30 bottom: strong inversion, low noise current
@@ -22,7 +22,7 @@ xm3t n1 n1 m3 vss sg13_lv_nmos w=40u l=5u ng=4
 xm4b m4 n2 vss vss sg13_lv_nmos w=1u l=30u ng=1
 * regulated like the output branch below, so both bottom devices see the same drain voltage
 xm4t n2 g4 m4 vss sg13_lv_nmos w=40u l=5u ng=4
-xma4 g4 m4 vss vss sg13_lv_nmos w=1u l=5u ng=1
+xma4 g4 m4 vss vss sg13_lv_nmos w=1u l=40u ng=1
 xmpa4 g4 ib vdda vdda sg13_lv_pmos w=2u l=16u ng=1
 
 * nmos mirror to the pmos side, ratio 2
@@ -36,7 +36,7 @@ xm6b m6 n2 vss vss sg13_lv_nmos w=2u l=30u ng=2
 * 80/5: wide cascode, weak inversion
 xm6t out g6 m6 vss sg13_lv_nmos w=80u l=5u ng=8
 * 1/5: holds the bottom drain near 0.2 V, 0.13 V at ff hot
-xma g6 m6 vss vss sg13_lv_nmos w=1u l=5u ng=1
+xma g6 m6 vss vss sg13_lv_nmos w=1u l=40u ng=1
 * 2/16: about a quarter of ib for the booster
 xmpa g6 ib vdda vdda sg13_lv_pmos w=2u l=16u ng=1
 
