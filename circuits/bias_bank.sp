@@ -63,7 +63,7 @@ xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 * pseudo-resistor bias, lfp mode
 * 0.15/600: about 0.3 nA, a 3 to 5 Hz corner; at ff hot the input gate current
 * through the pseudo-resistors sets the corner instead
-xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=600u ng=1
+xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=900u ng=1
 xn_ctllt ctl cg c_ctll vss sg13_lv_nmos w=20u l=2u ng=1
 
 * mode switching at the mirror gates
