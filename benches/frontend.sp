@@ -32,8 +32,10 @@ rfreeze freeze 0 10k
 rleak0 leak0 0 10k
 rleak1 leak1 0 10k
 
-* comparator threshold about 4 mV below the rest level
-vthr thr_src 0 {0.5*vdd - 0.004}
+* comparator threshold 10 mV below the rest level
+* At 4 to 6 mV the comparator sits so near its trip point that the dc solution
+* fails in some mismatch seeds.
+vthr thr_src 0 {0.5*vdd - 0.01}
 rthr thr_src vthr 10k
 
 * bias and reference
@@ -42,10 +44,12 @@ xbias iref mode ib ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak
 xvref vref vdda vss vref_gen
 
 * start the dc solution at mid-supply
-* Without these, and the rectifier gates near their boosted levels, some corners
+* Without these, the rectifier gates near their boosted levels and the bias
+* nodes that float while their branch is switched off, some corners and modes
 * fail every dc method.
 .nodeset v(vref)={0.5*vdd} v(amp_out)={0.5*vdd} v(peak)={0.5*vdd} v(trough)={0.5*vdd}
-.nodeset v(xpeak.gate)={0.6*vdd} v(xtrough.gate)={0.36*vdd}
+.nodeset v(xpeak.gate)={0.6*vdd} v(xtrough.gate)={0.36*vdd} v(ctl)={0.3*vdd}
+.nodeset v(xbias.c_ctl)=0.1 v(xbias.c_ctll)=0.1 v(xbias.c_lna1)=0.1
 
 * amplifier
 .if (amp_probe == 0)

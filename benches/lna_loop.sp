@@ -19,6 +19,9 @@ rinj ota_out ota_drive 1
 iinj 0 amp_out dc 0 ac 0
 .nodeset v(inp)={0.5*vdd} v(inn)={0.5*vdd}
 
+* step gmin in finer ratios, without which the lfp solution at ss_cold fails
+.option gminfactor=3
+
 .control
 set num_threads=1
 save v(ota_out) v(amp_out) v(vddd) i(vinj)

@@ -10,6 +10,7 @@ xn_refb c_ref iref vss vss sg13_lv_nmos w=5u l=20u ng=10
 xn_reft iref cg c_ref vss sg13_lv_nmos w=200u l=2u ng=10
 
 * amplifier current, 30 nA always and 270 nA more in spike mode
+* 270 nA sets the OTA near 5 uA, which brings its thermal noise at 70 C under the limit
 xn_lna0b c_lna0 iref vss vss sg13_lv_nmos w=1.5u l=20u ng=3
 xn_lna0t ib_lna cg c_lna0 vss sg13_lv_nmos w=60u l=2u ng=3
 xn_lna1b c_lna1 gbs vss vss sg13_lv_nmos w=13.5u l=20u ng=27
@@ -61,8 +62,8 @@ xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 
 * pseudo-resistor bias, lfp mode
-* 0.15/600: about 0.3 nA, a 3 to 5 Hz corner; at ff hot the input gate current
-* through the pseudo-resistors sets the corner instead
+* 0.15/900: about 0.2 nA, a 2 to 3 Hz corner; at ff hot the input gate current
+* through the pseudo-resistors sets most of the corner
 xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=900u ng=1
 xn_ctllt ctl cg c_ctll vss sg13_lv_nmos w=20u l=2u ng=1
 

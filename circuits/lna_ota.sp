@@ -5,12 +5,14 @@
 * tail bias
 * 2/4 finger: weak inversion, tail headroom at ss cold
 xmb ib ib vdda vdda sg13_lv_pmos w=2u l=4u ng=1
-* five 2/4 fingers: tail at five times ib
+* five 2/4 fingers: tail at five times ib, 1.5 uA in spike mode
 xmt tail ib vdda vdda sg13_lv_pmos w=10u l=4u ng=5
 
 * input pair
-* 100/2 in ten fingers: 200 um2 of flicker area, weak inversion; gate tunnelling grows with
-* area, so the feedback capacitors in lna are 1 pF to hold the lower corner
+* 50/4 in five fingers: 200 um2 of flicker area. Its gate current is a source part that
+* grows with the source-gate voltage and a drain-overlap part of the other sign that grows
+* with the width. At 50/4 the two nearly cancel in lfp mode at every corner (1.2 to 1.9 pA),
+* where 100/2 left 7 pA at ff hot.
 xm1 n1 inn tail tail sg13_lv_pmos w=50u l=4u ng=5
 xm2 n2 inp tail tail sg13_lv_pmos w=50u l=4u ng=5
 
@@ -35,17 +37,19 @@ xm5t p1 n1 m5 vss sg13_lv_nmos w=80u l=5u ng=8
 xm6b m6 n2 vss vss sg13_lv_nmos w=2u l=30u ng=2
 * 80/5: wide cascode, weak inversion
 xm6t out g6 m6 vss sg13_lv_nmos w=80u l=5u ng=8
-* 1/5: holds the bottom drain near 0.2 V, 0.13 V at ff hot
+* 1/40: holds the bottom drain near 0.26 V at ff hot, so the bottom device stays saturated
+* and the booster and its source add no noise through its drain conductance
 xma g6 m6 vss vss sg13_lv_nmos w=1u l=40u ng=1
 * 2/16: about a quarter of ib for the booster
 xmpa g6 ib vdda vdda sg13_lv_pmos w=2u l=16u ng=1
 
 * pmos output mirror, self-cascoded
-* 4/24 bottom: long, low flicker current
-xm7b q7 p1 vdda vdda sg13_lv_pmos w=4u l=24u ng=2
+* 8/24 bottom: long, low flicker current; wide enough to leave the p1 mirror in saturation
+* at 1.5 uA and ss cold, where 4/24 cost 30 dB of supply rejection
+xm7b q7 p1 vdda vdda sg13_lv_pmos w=8u l=24u ng=4
 * 64/2: wide cascode
 xm7t p1 p1 q7 vdda sg13_lv_pmos w=64u l=2u ng=8
-xm8b q8 p1 vdda vdda sg13_lv_pmos w=4u l=24u ng=2
+xm8b q8 p1 vdda vdda sg13_lv_pmos w=8u l=24u ng=4
 xm8t out p1 q8 vdda sg13_lv_pmos w=64u l=2u ng=8
 
 * output wire load
