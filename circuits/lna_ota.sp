@@ -11,7 +11,7 @@ xmt tail ib vdda vdda sg13_lv_pmos w=10u l=4u ng=5
 * input pair
 * 50/4 in five fingers: 200 um2 of flicker area. Its gate current is a source part that
 * grows with the source-gate voltage and a drain-overlap part of the other sign that grows
-* with the width. At 50/4 the two nearly cancel in lfp mode at every corner (1.2 to 1.9 pA),
+* with the width. At 50/4 the two nearly cancel in lfp mode at every corner (within 1.7 pA),
 * where 100/2 left 7 pA at ff hot.
 xm1 n1 inn tail tail sg13_lv_pmos w=50u l=4u ng=5
 xm2 n2 inp tail tail sg13_lv_pmos w=50u l=4u ng=5
