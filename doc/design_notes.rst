@@ -44,32 +44,93 @@ Gate tunnelling of the input pair sets the lower corner
    so with 100 fF of feedback the lower corner rose to 2 to 3 kHz. A DC bench
    of gate current against W and L showed that the current scales with area,
    not with W, so a long and narrow device does not help. The fix scales both
-   capacitors tenfold (112 pF input, 1 pF feedback) and uses a 100/2 um input
-   pair of 200 um2. The cost is area, about 149,000 um2 of MIM for the input
-   capacitors.
+   capacitors tenfold (112 pF input, 1 pF feedback) with an input pair of
+   200 um2, since reshaped to 50/4 um (below). The cost is area, about
+   149,000 um2 of MIM for the input capacitors.
 
-Spike-mode noise at 70 C (limit 9 uV, still missed at ff_hot)
+Spike-mode noise at 70 C (limit 9 uV)
    #. 10/1 inputs with 10 pF and 100 fF: 19.6 uV at tt, 21.8 uV at ff_hot.
    #. 60/2 inputs with 1 pF feedback: 8.15 uV at tt, 10.74 uV at ff_hot.
-   #. 100/2 inputs with 1 pF feedback (kept): 7.35 uV at tt, 10.04 uV at
-      ff_hot. A mirror ratio of 1 with a 1.44 uA tail gave 10.26 uV, and
-      0.5 pF of feedback 10.20 uV.
+   #. 100/2 inputs with 1 pF feedback: 7.35 uV at tt, 10.04 uV at ff_hot.
+      A mirror ratio of 1 with a 1.44 uA tail gave 10.26 uV, and 0.5 pF of
+      feedback 10.20 uV.
+   #. The OTA at 5.15 uA in spike mode (270 nA into the bias bank's LNA
+      branch instead of 150 nA) and the regulated-cascode boosters at 1/40
+      instead of 1/5 (kept): 6.86 uV at tt, 6.54 uV at ss_cold and 7.82 uV
+      at ff_hot. At 1/5 the bottom mirror drains sat at 0.13 to 0.21 V at
+      ff_hot, in triode, so the boosters put their noise into the output;
+      at 1/40 the drains sit near 0.26 V. With 180 nA of bias the figure at
+      ff_hot was 8.82 uV, too near the limit.
 
-   Temperature alone moves the tt figure from 7.35 to 8.96 uV, and an ideal
-   vref or ctl changes nothing, so what is left is the OTA's own thermal and
-   flicker noise at 70 C within about 3 uA. Figures from
-   ``signoff sim signoff/baftrack.toml noise_spike`` at each corner.
+   The higher current needs a wider PMOS output mirror (8/24 instead of
+   4/24), because at 1.5 uA the 4/24 device pulled its gate node to 0.29 V
+   at ss_cold and ``psrr_spike`` fell to 36.8 dB there. Figures from
+   ``signoff sim signoff/baftrack.toml noise_spike`` and ``psrr`` at each
+   corner, schematic, with the amplifier loaded by the real detector and
+   comparator inputs.
 
-LFP lower corner (limit 10 Hz, still missed at ff_hot)
+LFP lower corner (limit 10 Hz)
    #. ctl tied to the mid-supply node: the operating point fails.
    #. 0.39 nA of pseudo-resistor bias: 18 Hz at tt, 66 Hz at ff_hot.
    #. 4.5 nA: 3.4 Hz at tt, 11.2 Hz at ss_cold, 33.3 Hz at ff_hot.
-   #. About 0.3 nA into the narrow replica of the spike-mode fix below
-      (kept): 4.2 Hz at tt, 3.3 Hz at ss_cold, 37.8 Hz at ff_hot.
+   #. About 0.3 nA into the narrow replica of the spike-mode fix below:
+      4.2 Hz at tt, 3.3 Hz at ss_cold, 37.8 Hz at ff_hot.
+   #. The input pair reshaped to 50/4 um (below) and the LFP bias at about
+      0.2 nA (a 0.15/900 um mirror, kept): 2.73 Hz at tt, 2.44 Hz at
+      ss_cold and 9.18 Hz at ff_hot. A 0.15/1200 um mirror gave 8.5 Hz at
+      ff_hot but lost the LFP operating point at ss_cold.
 
-   Bias of 1.5, 3 and 6 nA either missed or lost the operating point at one
-   corner. The input gate current sets a floor on the pseudo-resistor
-   conductance in both modes.
+   The input gate current sets a floor on the pseudo-resistor conductance in
+   both modes, so the LFP corner at ff_hot follows the pair's gate current
+   more than its bias.
+
+Input pair shaped for gate current
+   The net gate current of a thin-oxide PMOS has a source part (overlap and
+   channel tunnelling) that grows steeply with the source-gate voltage, and
+   a drain-overlap part of the other sign that grows with the gate-drain
+   voltage and with width. ``benches/lna_gate.sp`` prints it at the real
+   bias in both modes (a review deck, not a row). At the same 200 um2 of
+   flicker area:
+
+   ==========  =========================  =========================
+   Corner      100/2 um, spike / LFP      50/4 um, spike / LFP
+   ==========  =========================  =========================
+   tt          +8.7 / -0.37 pA            +21.0 / +1.36 pA
+   ss_cold     +4.0 / +1.05 pA            +9.7 / +1.48 pA
+   ff_hot      +15.0 / -7.4 pA            +42.9 / -1.68 pA
+   ==========  =========================  =========================
+
+   The 50/4 pair holds the LFP mode within 1.7 pA at every corner, where the
+   pseudo-resistors are weakest and the gate current sets the corner, and
+   leaves 10 to 43 pA in spike mode, where the stronger bias absorbs it.
+   The drain voltage that nulls the current moves the other way over the
+   corners from the NMOS load's drain, so one pair shape and one load
+   cannot hold both modes within 2 pA. PMOS cascodes on the pair drains,
+   biased from a diode stack, were bistable and are not kept.
+
+   The capacitors are not reduced. A pseudo-resistor carrying a current I
+   has an incremental conductance of at least I / (n UT), so the lower
+   corner cannot fall below Ig / (2 pi n UT Cf). At ff_hot a 10 Hz LFP
+   corner with 0.2 pF of feedback (20 pF inputs) needs under about 0.5 pA.
+   With 0.5 pF of feedback and 56 pF inputs ``f_low_lfp`` rose to 18.3 Hz
+   at ff_hot (``f_low_spike`` 255 to 378 Hz, ``gain_200p_db`` 38.3 to
+   39.0 dB against 40.2 to 40.5 dB with 1 nF), so the capacitors stay at
+   1 pF and 112 pF. With a 200 pF electrode the gain is 37.2, 36.9 and
+   37.5 dB at tt, ss_cold and ff_hot, about 3 dB below the 1 nF gain.
+
+Amplifier benches share one front end
+   ``benches/frontend.sp`` holds the electrode models, the bias bank,
+   ``vref_gen``, the amplifier and its real loads: both detectors (boosted,
+   as in IDLE) and the comparator on ``amp_out``, 0.5 pF of reader and
+   100 fF on each hold. The real loads lowered ``f_high_spike`` at tt from
+   10.9 to 9.8 kHz with the old OTA. They also made the DC solution
+   fragile, so the front end sets nodesets at mid-supply on ``vref``,
+   ``amp_out``, the holds and the amplifier inputs, near the boosted levels
+   on the rectifier gates, and on the three bias-bank cascode sources that
+   float while their branch is off. ``vthr`` sits 10 mV below mid-supply:
+   at 4 mV the comparator sat so near its trip point that the operating
+   point failed in 12 of 20 ``psrr`` seeds, and at 10 mV it still failed
+   in 5 (LFP mode).
 
 LFP operating point lost
    The first bias bank switched its mode branches with series switches, which
@@ -97,6 +158,20 @@ Reference sagged under its own gate current
    below 1 kHz. ``ac_spike`` now prints the rest level: 0.5994 V at tt,
    0.5695 V at ss_cold and 0.6732 V at ff_hot against ``vdda/2`` of 0.6,
    0.57 and 0.66 V (``signoff sim ... ac_spike`` at each corner).
+
+Supply ripple moves the reference
+   The ripple stretch row is missed at ss_cold (3.61 mV against 2 mV, with
+   1.77 mV at tt and 0.20 mV at ff_hot, ``ripple`` at each corner on the
+   schematic detectors). Under ripple the amplifier's own trough dips 5.4 mV
+   deeper during the 150 uV spike and the held trough follows it by 4.1 mV,
+   so the shift comes from ``amp_out``, not from a detector. The node that
+   rectifies is ``vref``: in a 1 ms run of the ripple deck at tt (10 us
+   averages) ``vref`` rose from 0.5941 to 0.5972 V while the amplifier
+   inputs moved 0.06 mV and the divider tap 0.2 mV. The likely mechanism,
+   not examined, is the 0.15/130 um PMOS filter device, whose conductance
+   and well voltage both move with ``vdda``. The ripple deck now starts its
+   spikes 3 ms after the ripple, when the drift has slowed to 0.1 to 0.5 mV
+   per millisecond. Nothing was changed in ``vref_gen`` for this row.
 
 Spike-mode lower corner
    The spike mode did not high-pass (3.2 Hz at tt). Raising the replica
@@ -189,15 +264,80 @@ Loop margin at high rectifier current
    still within its limit of 1 but with less room; the cause of the rise
    was not examined.
 
-   The peak loop is still missed. In the clean-clone run it has no
-   unity-gain crossing at 3 pA at ff_hot, so its loop gain stays below 1
-   there (why was not examined), and 43.3 degrees at 10 nA (48.2 at ss_cold,
-   52.1 at tt). Each attempt below is ``signoff sim`` of ``detector_loop``
-   at the three corners. Its zero resistor
-   moves the two corners against each other: at 0.5/60 um ff_hot fell to
-   37.9 degrees, at 0.5/50 um to 33.4; at 0.5/100 um ff_hot rose to 48.4 but
-   ss_cold fell to 37.1, and at 0.5/130 um to 23.9. The resistor stays at
-   0.5/75 um, and ``peak_phase_margin`` stays in ``signoff/pending``.
+   The peak loop then had no unity-gain crossing at 3 pA at ff_hot and
+   43.3 degrees at 10 nA there. Zero-resistor attempts (``detector_loop`` at
+   the three corners) moved ff_hot and ss_cold against each other: at
+   0.5/60 um ff_hot fell to 37.9 degrees, at 0.5/50 um to 33.4; at
+   0.5/100 um ff_hot rose to 48.4 but ss_cold fell to 37.1, and at
+   0.5/130 um to 23.9.
+
+Peak loop open at 3 pA
+   At ff_hot the rectifier was off with 3 pA drawn. About 4.7 pA of leakage
+   reached the rectifier drain, more than the current drawn, mostly the
+   gate-drain overlap tunnelling of the 12/4 NMOS sensing device, whose drain
+   sits near 1.1 V on its diode load (-3.96 pA). At the same 48 um2, 4/12
+   turned the net into a 3.6 pA sink through channel tunnelling, and 6/8
+   (kept) leaves the rectifier carrying 0.7 pA with nothing drawn, so 3 pA
+   has a crossing (58 degrees at 7 kHz, ff_hot). The margin at 10 nA came
+   from the pole on the mirror node ``pd``: at ff_hot 8/2 mirror devices
+   gave 42.2 degrees, 4/2 46.9, 3/2 48.4 (kept, for offset) and 2/2 50.2.
+   In the trough detector the load went from 2/12 to 1/8 (10 nA at ff_hot
+   from 46.1 to 54.0 degrees), its rectifier guard from 0.45/10 to 1.5/10,
+   and its outer rectifier device from 0.15/20 to 0.15/40, which passed
+   1.3 nA at ff_hot with its gate near 30 mV and left the OTA output at its
+   low rail at picoampere currents (``pt_150`` at ff_hot from 0.965 through
+   0.638 to 0.438). A longer outer peak rectifier device, 0.15/40, lowered
+   the high-current crossings into the region where both integrators act,
+   and the peak fell to 22.6 degrees at ff_hot, so it was not kept. The
+   compensation is unchanged.
+
+   On the schematic the worst margins are now 49.4 degrees (peak) and 54.1
+   degrees (trough), both at 10 nA and ff_hot, over 3 pA, 30 pA, 0.3 nA,
+   1 nA, 3 nA, 10 nA, boost and boost with leak code 3
+   (``signoff sim signoff/baftrack.toml detector_loop --schematic`` at each
+   corner). ``detector_loop`` now computes the margin in Python from the
+   recorded injections (Middlebrook's combination, the last fall of the loop
+   gain through 1), and a point with no crossing scores 0 degrees.
+
+Leak codes reach the drain
+   Every leak branch ended on ``smid``, which reached the rectifier drain
+   only through the boost switch, so with boost low the guard follower
+   supplied the leak and code 3 drifted like code 0. Each detector now has a
+   leak switch of its own on the drain (0.15/0.5 um, the lower half of a
+   guarded pair), enabled by a NOR of the two code bits, whose source
+   ``lmid`` the guard follower drives at code 0. In the peak detector an off
+   branch leaked hundreds of picoamperes at ff_hot, where the 3 nA NMOS
+   diode sits at 24 mV, which swamped code 1. Attempts at code 1 at ff_hot
+   (``detect`` with ``--at leak_case=1``): branches switched at the gate
+   like the trough's, 621 V/s; 0.15 um fingers throughout, 4667 V/s;
+   grounded gates with foot switches, 258 V/s; the foot of an off branch
+   pulled to vdda, 40 V/s with four 0.15/100 um devices and 24 V/s with
+   four 0.15/150 um (kept). Decay rates with the rectifiers frozen and
+   boost low, in V/s (designed 0, 10, 100 and 1000), from ``detect`` at
+   each corner:
+
+   ====  =====================  =====================
+   Code  Peak, tt/ss_cold/ff    Trough, tt/ss_cold/ff
+   ====  =====================  =====================
+   0     0.09 / -0.06 / 1.38    0.26 / 0.17 / -0.25
+   1     15.6 / 13.3 / 24.1     11.1 / 7.5 / 23.0
+   2     118 / 90 / 189         90 / 61 / 149
+   3     940 / 633 / 1679       1051 / 1115 / 968
+   ====  =====================  =====================
+
+   The codes are set by mirror ratios alone and spread 1.2 to 3.1 times over
+   the corners, untrimmed. These are schematic figures from before the
+   detectors were drawn.
+
+Benches that measured an unsettled amplifier
+   ``detect``, ``coupling`` and ``ripple`` now give no figure unless the
+   amplifier's own swing is at least half of 100 times the source's and
+   ``amp_out`` moves less than 1 mV in the millisecond before each spike,
+   and they print both checks. To settle, ``detect`` moved its second spike
+   from 3 to 4 ms (the tail of the first moved ``amp_out`` by 1.1 mV), each
+   ``coupling`` polarity became a run of its own from its own operating
+   point, and ``ripple`` starts its spikes at 3 and 6 ms, because the
+   ripple moves ``vref`` for about 2 ms after it starts.
 
 Guard current
    A fixed 2 nA guard source gave a dead zone and a snap of the middle node at
