@@ -161,9 +161,15 @@ with the state of its fix. A finding marked open is listed in
        112 pF (about 149,000 um2 of MIM). With a 200 pF electrode the gain at
        tt falls from 40.18 to 37.28 dB.
      - area, gain across electrodes, ``f_low_lfp``
-     - Open. The input pair is still the 100/2 um device and the capacitors
-       are unchanged.
-     - not yet covered (``review-R10`` in ``signoff/pending``)
+     - Partly fixed. The input pair is 50/4 um (200 um2), which holds the
+       net gate current within 1.7 pA in LFP mode at every corner but leaves
+       10 to 43 pA in spike mode. The capacitors stay at 1 pF and 112 pF,
+       because the lower corner cannot fall below Ig / (2 pi n UT Cf) and
+       0.5 pF already put ``f_low_lfp`` at 18.3 Hz at ff_hot. The gain with
+       a 200 pF electrode is 36.9 to 37.5 dB (design notes, "Input pair
+       shaped for gate current").
+     - ``ac_spike`` prints ``gain_200p_db``; ``benches/lna_gate.sp`` prints
+       the gate current; the capacitor size stays open (``review-R10``)
    * - R11
      - The spike mode did not high-pass: its lower corner was 3.2 Hz at tt and
        2.1 Hz at ss_cold, so a local field potential reached the threshold.
@@ -203,40 +209,53 @@ with the state of its fix. A finding marked open is listed in
      - ``detect`` at ss_cold and in 9 of 20 seeds measured an amplifier that had
        not settled.
      - ``pt_150``, ``pt_800`` and the mismatch rows unproven
-     - Open. The settling checks are not in ``detect``, ``coupling`` and
-       ``ripple`` yet. The operating point of the amplifier now converges
-       without the transient fallback at tt (R12).
-     - not yet covered (``review-R14``)
+     - ``detect``, ``coupling`` and ``ripple`` give no figure unless the
+       amplifier's swing is at least half of 100 times the source's and
+       ``amp_out`` moves less than 1 mV in the millisecond before each
+       spike. ``detect`` moved its second spike to 4 ms, ``coupling`` runs
+       each polarity from its own operating point, and ``ripple`` starts
+       its spikes 3 ms after the ripple.
+     - ``detect``, ``coupling``, ``ripple`` (``amp_swing_ratio_*`` and
+       ``baseline_drift_mv_*``) at every corner and over 20 seeds
    * - R15
      - The leak codes never reach the holds while ``boost`` is low.
      - the programmable leak
-     - Open.
-     - not yet covered (``review-R15``)
+     - Each detector has a guarded leak switch of its own on the rectifier
+       drain, enabled by any nonzero code, and an off branch has its foot
+       lifted to the supply. Codes 1 to 3 decay at 7.5 to 24, 61 to 189 and
+       633 to 1679 V/s over the corners (schematic).
+     - ``detect`` prints ``leak_peak_v_per_s`` and ``leak_trough_v_per_s``
+       at code 3 with the rectifiers frozen
    * - R16
      - ``detector_loop`` skips 3 nA and 10 nA, where the peak loop has 46.2 and
        43.3 degrees at ff_hot, and scores a missing crossing as 90 degrees.
      - ``peak_phase_margin``
-     - Partly fixed. The sweep now holds 3 pA, 30 pA, 0.3 nA, 1 nA, 3 nA,
-       10 nA, boost, and boost with leak code 3, and a point without a
-       unity-gain crossing scores 0 degrees, a failure. It showed the trough
-       loop at 4.9 to 26.7 degrees at 10 nA; a 40 nA shift follower and a
-       125 kohm zero resistor give it 46.2 degrees at worst. The peak loop is
-       open at 3 pA at ff_hot and has 43.3 degrees at 10 nA there; its margin
-       is open.
+     - The sweep holds 3 pA, 30 pA, 0.3 nA, 1 nA, 3 nA, 10 nA, boost, and
+       boost with leak code 3, and a point without a unity-gain crossing
+       scores 0 degrees. The peak loop was open at 3 pA at ff_hot because
+       4.7 pA of overlap tunnelling from its 12/4 sensing device kept the
+       rectifier off; a 6/8 device and smaller mirrors give 49.4 degrees at
+       worst on the schematic, and the trough loop 54.1 (design notes,
+       "Peak loop open at 3 pA"). On the extracted detectors the margins
+       are lower and listed in ``signoff/pending``.
      - ``detector_loop`` at every corner; ``peak_phase_margin`` is listed in
        ``signoff/pending``
    * - R17
      - The amplifier benches load ``amp_out`` with 60 fF instead of the
        detector and comparator input devices.
      - margin of ``f_high_spike``
-     - Open.
-     - not yet covered (``review-R17``)
+     - Every amplifier bench includes ``benches/frontend.sp``, which loads
+       ``amp_out`` with both detectors, the comparator and 0.5 pF of reader.
+     - ``ac_spike``, ``ac_lfp``, ``noise_spike``, ``noise_lfp``, ``psrr``,
+       ``lna_loop``
    * - R18
      - 20 mV of 100 kHz supply ripple moved the held peak-to-trough by 117 mV
        at tt.
      - the channel beside switching logic
-     - The gigaohm ``vref`` node of R12 is gone. The ``ripple`` figures of the
-       repaired amplifier are in the results table.
+     - The gigaohm ``vref`` node of R12 is gone. The node that still
+       rectifies is ``vref``, which rises about 3 mV in the first
+       millisecond of ripple at tt; its filter device was not changed, and
+       the stretch row misses at ss_cold (3.61 mV).
      - ``ripple`` at every corner
    * - R19
      - CI took 50 minutes and 200 minutes of CPU time on a clean clone.
