@@ -359,14 +359,46 @@ Tail current high
    raises the current of a 4/4 sg13_lv NMOS. The budget has room for it.
 
 Stop at fast, hot and low supply
-   The ``comparator`` bench was run outside the three corners, with
-   ``signoff sim signoff/baftrack.toml comparator --corner CORNER --at ...``
-   (schematic). Slow at 70 C and 1.14 V gave 0.962 us, and fast at 0 C and
-   1.32 V gave 0.902 us. Fast at 70 C and 1.14 V stopped with "timestep too
-   small" at 1.088 ms, while the slow ramp that measures the offset passes
-   the threshold and the Schmitt trigger regenerates, the same simulator
-   failure as in the whole channel (under "Whole channel"). That case has
-   no figure and is listed in ``signoff/pending``.
+   The ``comparator`` bench at ff with 1.14 V and 70 C once stopped with
+   "timestep too small" at 1.088 ms, while the slow ramp that measures the
+   offset passed the threshold and the Schmitt trigger regenerated, the same
+   simulator failure as in the whole channel (under "Whole channel"). After
+   the bias bank's amplifier branch was changed, the same case ran through
+   (0.834 us in ``make crossings``), so whether it stops is a matter of
+   where the steps fall.
+
+Corners outside the three
+-------------------------
+
+``make crossings`` runs each block's short bench once outside the three
+signed-off corners, with ``signoff sim ... --corner CORNER --at ...``, and
+writes ``build/crossings/summary.txt``. The corner keeps its process and
+passives and the settings change supply or temperature. Passives against
+transistors (a slow process with fast passives, for example) cannot be set
+this way and were not run. Schematic figures from one run of the target:
+
+=======================  ===========  ===========  ==========  ==========
+Bench and figure         ss, 70 C,    ff, 70 C,    ff, 0 C,    ss, 0 C,
+                         1.14 V       1.14 V       1.32 V      1.32 V
+=======================  ===========  ===========  ==========  ==========
+``gain_spike``           40.07 dB     40.19 dB     40.22 dB    40.08 dB
+``f_low_spike``          141.6 Hz     152.4 Hz     166.1 Hz    150.2 Hz
+``f_high_spike``         10.92 kHz    12.37 kHz    14.90 kHz   12.79 kHz
+``psrr_spike``           46.3 dB      59.0 dB      56.1 dB     64.7 dB
+``psrr_lfp``             72.1 dB      60.1 dB      56.6 dB     68.3 dB
+``comparator_delay``     0.966 us     0.834 us     0.902 us    1.053 us
+=======================  ===========  ===========  ==========  ==========
+
+Spike-mode supply rejection at slow and hot
+   ``psrr_spike`` misses at ss, 70 C and 1.14 V (46.3 dB against 50 dB).
+   There ``ctl``, the pseudo-resistor bias, carries half of the ``vdda``
+   ripple (-5.8 dB), because the replica's source sits on the mid-supply
+   divider, and the amplifier's inverting input carries 18 dB more ripple
+   than the non-inverting one. The ripple therefore enters through the
+   pseudo-resistors, whose current is the input pair's gate current, largest
+   when hot. A replica referred to the filtered ``vref`` would not follow
+   the supply, but it would load ``vref``. Not mended, and listed in
+   ``signoff/pending``.
 
 Whole channel
 -------------
