@@ -106,7 +106,11 @@ Two commands cover normal work:
 
 `make` alone synthesises the sequencer with Yosys and writes
 `build/logic/sequencer.spice`, checking each cell's port order against the kit's
-SPICE. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
+SPICE, and draws both detectors with `layout/detectors.py` into `build/layout/`.
+`make crossings` runs the short bench of each block outside the three
+signed-off corners (slow and hot, fast and hot at low supply, fast and cold,
+slow and cold at high supply) and writes `build/crossings/summary.txt`; its last
+results are in the design notes. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
 runs one bench at one corner.
 
 ## Tools
