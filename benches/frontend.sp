@@ -32,10 +32,16 @@ rfreeze freeze 0 10k
 rleak0 leak0 0 10k
 rleak1 leak1 0 10k
 
-* comparator threshold 10 mV below the rest level
-* At 4 to 6 mV the comparator sits so near its trip point that the dc solution
-* fails in some mismatch seeds.
-vthr thr_src 0 {0.5*vdd - 0.01}
+* comparator threshold 10 mV below the settled amp_out
+* The threshold follows amp_out through a low-pass far below the lowest analysis
+* frequency, so it holds still in ac. A fixed threshold failed the operating point in
+* some lfp-mode seeds, because the rest level spreads by about 20 mV with mismatch and
+* gmin stepping stalls at the Schmitt trigger's fold where amp_out crosses it.
+ethr_sense thr_sense 0 amp_out 0 1
+rthr_lp thr_sense thr_lp 1k
+cthr_lp thr_lp 0 1e6
+ethr thr_drive 0 thr_lp 0 1
+vthr thr_drive thr_src 0.01
 rthr thr_src vthr 10k
 
 * bias and reference
