@@ -127,10 +127,26 @@ Amplifier benches share one front end
    fragile, so the front end sets nodesets at mid-supply on ``vref``,
    ``amp_out``, the holds and the amplifier inputs, near the boosted levels
    on the rectifier gates, and on the three bias-bank cascode sources that
-   float while their branch is off. ``vthr`` sits 10 mV below mid-supply:
-   at 4 mV the comparator sat so near its trip point that the operating
-   point failed in 12 of 20 ``psrr`` seeds, and at 10 mV it still failed
-   in 5 (LFP mode).
+   float while their branch is off.
+
+   The threshold caused the remaining failures. Plain Newton turns the
+   whole solution into NaN within its first iterations, so every operating
+   point comes from gmin stepping, which starts near 0 V. On that path
+   ``amp_out`` rises through a fixed threshold, the comparator's Schmitt
+   trigger regenerates and folds the path, and the stepping stalls. The LFP
+   rest level spreads by about 20 mV with mismatch, so with ``vthr`` fixed
+   10 mV below mid-supply 8 of 21 ``psrr`` operating points at tt fell back
+   to ngspice's transient operating point (12 of 20 seeds at 4 mV).
+   Removing the comparator, or a threshold at 0 V, made every one converge.
+   The front end therefore sets ``vthr`` 10 mV below ``amp_out`` through a
+   DC-only low-pass, far below the lowest AC frequency, as the channel decks
+   set it from their own operating point. Every one of the 21 ``psrr``
+   operating points at tt and 20 at ff_hot now converge by gmin stepping.
+   In LFP mode at ss_cold 9 of 20 seeds still fall back to the transient
+   operating point, by another path: the picoampere input nodes are pulled
+   low during the stepping and the boosted detectors follow ``amp_out``.
+   Signoff runs mismatch at tt only, so no row carries this, and it is not
+   fixed.
 
 LFP operating point lost
    The first bias bank switched its mode branches with series switches, which
