@@ -50,9 +50,11 @@ xmp_rup rmid gate vdda vdda sg13_lv_pmos w=0.15u l=10u
 xmp_rlo drain gate rmid vdda sg13_lv_pmos w=0.15u l=2u
 
 * rectifier guard
-* 0.15/10: gate and source on the guard, so it passes at most its own off current,
-* which is far above the off current of the pmos pair at every corner
-xmn_lim rmid guard guard vss sg13_lv_nmos w=0.15u l=10u
+* 0.45/10: gate and source on the guard, so it passes at most its own off current,
+* which is far above the off current of the pmos pair at every corner. At 0.15/10 the
+* drawn wiring on rmid cost the loop 35 degrees at 3 pA and ff hot; the larger standing
+* current keeps that node's pole clear of the crossing.
+xmn_lim rmid guard guard vss sg13_lv_nmos w=0.45u l=10u
 
 * boost gain reduction
 * While boost is high the output is tied to a replica of the boosted rectifier gate.
@@ -134,8 +136,10 @@ xmp_l3off2 l3x leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 * hold
 * 0.5/75 rhigh, about 200 kohm: the loop zero with the hold capacitor
 xr_zero drain hold vss rhigh w=0.5u l=75u
-* 44.72/44.72: 3 pF
-xc_hold hold vss cap_cmim w=44.72u l=44.72u
+* 51.64/51.64: 4 pF. With 3 pF the zero sat at 265 kHz, and the drawn wiring on the
+* amplifier output lowered the 10 nA crossing at ff hot to 380 kHz (43 degrees). A larger
+* resistor moved the ss cold crossing into the higher poles (33 degrees at 280 kohm).
+xc_hold hold vss cap_cmim w=51.64u l=51.64u
 
 * guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV

@@ -20,9 +20,11 @@ xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
 * 10/1.5: 15 um2 for offset, wide for a low vsg, bulk at vdda to cut gate current on the drain
 xmp_in1 nd drain tailp vdda sg13_lv_pmos w=10u l=1.5u
 xmp_in2 nx in tailp vdda sg13_lv_pmos w=10u l=1.5u
-* 4/12: 48 um2 for offset; narrow, so its drain overlap adds little gate current on the drain
-xmn_in1 pa drain tailn vss sg13_lv_nmos w=4u l=12u
-xmn_in2 pb in tailn vss sg13_lv_nmos w=4u l=12u
+* 6/8: 48 um2 for offset. At 4/12 the channel tunnelling of its higher vgs sank 3.2 pA from
+* the drain at ff hot, so the rectifier could not conduct 3 pA and the loop had no crossing;
+* 6/8 is the peak detector's balance of channel against drain-overlap tunnelling
+xmn_in1 pa drain tailn vss sg13_lv_nmos w=6u l=8u
+xmn_in2 pb in tailn vss sg13_lv_nmos w=6u l=8u
 
 * summing mirrors
 * 1/10: strong inversion, low gm for a small share of the offset
@@ -143,8 +145,8 @@ xmp_l3 lmid lg3 vdda vdda sg13_lv_pmos w=0.45u l=4u
 * the pole of this resistor with the 0.5 pF of sensing gates on the drain stays above the
 * 1 MHz crossing at 10 nA of rectifier current
 xr_zero drain hold vss rhigh w=0.5u l=45u
-* 44.72/44.72: 3 pF
-xc_hold hold vss cap_cmim w=44.72u l=44.72u
+* 51.64/51.64: 4 pF, the same as the peak hold, so every leak code decays both holds alike
+xc_hold hold vss cap_cmim w=51.64u l=51.64u
 
 * guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV

@@ -55,18 +55,20 @@ PLANS = {
             {"kind": "nmos", "devices": ["xmn_l1d"]},
             {"kind": "nmos", "devices": [
                 "xmn_l2", "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
-                "xmn_bref", "xmn_bout", "xmn_ben", "xmn_greplica", "xmn_nbias", "xmn_gtail",
-                "xmn_gfb", "xmn_gin"]},
+                "xmn_lnor1", "xmn_lnor2", "xmn_leni", "xmn_bref", "xmn_bout", "xmn_ben",
+                "xmn_greplica", "xmn_nbias", "xmn_gtail", "xmn_gfb", "xmn_gin"]},
             {"kind": "resistor", "devices": ["xr_zero"]},
             {"kind": "nmos", "finger": 3.0, "devices": [("pair", "xmn_in1", "xmn_in2"), "xmn_tailn"]},
             {"kind": "nmos", "devices": [
-                "xmn_sink", "xmn_sguard", "xmn_lim", "xmn_sink1", "xmn_sink2", "xmn_fa2", "xmn_fa",
-                "xmn_fb", "xmn_fb2", "xmn_fzi", "xmn_bsi"]},
+                "xmn_sink2", "xmn_lim", "xmn_fa2", "xmn_sink", "xmn_leak", "xmn_fb2", "xmn_sink1",
+                "xmn_sguard", "xmn_lguard", "xmn_fb", "xmn_fa", "xmn_fzi", "xmn_bsi"]},
             {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
-                "xmp_sguard", "xmp_rlo", "xmp_rup", "xmp_gsw", "xmp_greplica2", "xmp_greplica1",
-                "xmp_freeze", "xmp_fzi", "xmp_bsi", "xmp_load2", "xmp_load", "xmp_gld2", "xmp_gld"]},
+                "xmp_load2", "xmp_freeze", "xmp_gsw", "xmp_rlo", "xmp_rup", "xmp_load", "xmp_fx2", "xmp_fx",
+                "xmp_sguard", "xmp_lguard", "xmp_greplica2", "xmp_greplica1", "xmp_fzi", "xmp_bsi",
+                "xmp_gld2", "xmp_gld", "xmp_l1off", "xmp_l2off", "xmp_l3off", "xmp_l3off2", "xmp_lnor1",
+                "xmp_lnor2", "xmp_leni"]},
             {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
-                ("pair", "xmp_in1", "xmp_in2"), "xmp_fx", "xmp_fx2", "xmp_tailp", "xmp_ref", "xmp_nbias"]},
+                ("pair", "xmp_in1", "xmp_in2"), "xmp_tailp", "xmp_ref", "xmp_nbias"]},
         ],
         "capacitor": "xc_hold",
     },
@@ -74,18 +76,20 @@ PLANS = {
         "rows": [
             {"kind": "pmos", "bulk": "vdda", "devices": ["xmp_l1"]},
             {"kind": "pmos", "bulk": "vdda", "devices": [
-                "xmp_l2", "xmp_l2en", "xmp_l1en", "xmp_l3en", "xmp_l3en2", "xmp_l3", "xmp_lref",
-                "xmp_bref", "xmp_bout", "xmp_ben", "xmp_source", "xmp_sguard", "xmp_l0i", "xmp_l1i",
-                "xmp_bsi", "xmp_greplica", "xmp_gtail", "xmp_nbias", "xmp_tailp", "xmp_ref"]},
+                "xmp_l2", "xmp_l3", "xmp_lref", "xmp_g1on", "xmp_g1off", "xmp_g2on", "xmp_g2off",
+                "xmp_g3on", "xmp_g3on2", "xmp_g3off", "xmp_g3off2", "xmp_l0i", "xmp_l1i", "xmp_lnor1",
+                "xmp_lnor2", "xmp_leni", "xmp_bref", "xmp_bout", "xmp_ben", "xmp_source", "xmp_leak",
+                "xmp_sguard", "xmp_lguard", "xmp_bsi", "xmp_greplica", "xmp_gtail", "xmp_nbias",
+                "xmp_tailp", "xmp_ref"]},
             {"kind": "pmos", "bulk": "gtail", "devices": ["xmp_gin", "xmp_gfb"]},
             {"kind": "resistor", "devices": ["xr_zero"]},
             {"kind": "nmos", "finger": 4.0, "devices": [("pair", "xmn_in1", "xmn_in2")]},
             {"kind": "nmos", "devices": [
                 "xmn_load", "xmn_fx2", "xmn_fx", "xmn_nbias", "xmn_tailn", "xmn_greplica2",
-                "xmn_greplica1", "xmn_bsi", "xmn_l0i", "xmn_l1i"]},
+                "xmn_greplica1", "xmn_bsi", "xmn_l0i", "xmn_l1i", "xmn_lnor1", "xmn_lnor2", "xmn_leni"]},
             {"kind": "nmos", "devices": [
-                "xmn_load2", "xmn_freeze", "xmn_gsw", "xmn_shift", "xmn_shiftbias", "xmn_rup",
-                "xmn_rlo", "xmn_lim", "xmn_clamp", "xmn_sguard", "xmn_gld2", "xmn_gld"]},
+                "xmn_load2", "xmn_freeze", "xmn_gsw", "xmn_lim", "xmn_clamp", "xmn_rlo", "xmn_shift",
+                "xmn_shiftbias", "xmn_rup", "xmn_sguard", "xmn_lguard", "xmn_gld2", "xmn_gld"]},
             {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
                 "xmp_fa2", "xmp_src2", "xmp_fa", "xmp_fb", "xmp_fb2", "xmp_src1",
                 ("pair", "xmp_in1", "xmp_in2")]},
@@ -102,7 +106,7 @@ SHIELDED = ["hold"]
 SPACED = ["drain", "gate", "gshift"]
 VICTIMS = ["hold", "drain"]
 SHIELD_SPACING = 4
-SWITCHING = ["boost", "boostb", "freeze", "freezeb", "leak0", "leak1", "leak0b", "leak1b"]
+SWITCHING = ["boost", "boostb", "freeze", "freezeb", "leak0", "leak1", "leak0b", "leak1b", "leakb", "leaken"]
 
 
 def snap(value):
@@ -416,6 +420,8 @@ def place_rows(drawing, rows, circuit):
             else:
                 previous_well = None
         row["top"] = top
+        right = x if row["kind"] == "resistor" else x - DEVICE_GAP
+        print(f"  row {index}: {row['kind']}, {len(units)} units, {right:.2f} um wide, y {row['bottom']:.2f} to {top:.2f}")
         row["channel"] = snap(top + CHANNEL_MARGIN)
         row["track_y"] = [snap(row["channel"] + WIRE / 2 + i * TRACK_PITCH) for i in range(len(row["tracks"]))]
         y = snap(row["channel"] + len(row["tracks"]) * TRACK_PITCH + CHANNEL_MARGIN)
