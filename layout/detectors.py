@@ -49,12 +49,15 @@ WELL_CLEARANCE = 2.0
 PLANS = {
     "peak_detector": {
         "rows": [
-            {"kind": "nmos", "devices": ["xmn_l1a"]},
-            {"kind": "nmos", "devices": ["xmn_l1b"]},
-            {"kind": "nmos", "devices": ["xmn_l1c"]},
-            {"kind": "nmos", "devices": ["xmn_l1d"]},
+            {"kind": "nmos", "devices": ["xmn_l1s1", "xmn_l1s2"]},
+            {"kind": "nmos", "devices": ["xmn_l1s3", "xmn_l1s4"]},
+            {"kind": "nmos", "devices": ["xmn_l1s5", "xmn_l1s6"]},
+            {"kind": "nmos", "devices": ["xmn_l1s7", "xmn_l1s8"]},
+            {"kind": "nmos", "devices": ["xmn_l1s9", "xmn_l1s10"]},
+            {"kind": "nmos", "devices": ["xmn_l1s11", "xmn_l1s12"]},
+            {"kind": "nmos", "devices": ["xmn_l2s1", "xmn_l2s2"]},
             {"kind": "nmos", "devices": [
-                "xmn_l2", "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
+                "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
                 "xmn_lnor1", "xmn_lnor2", "xmn_leni", "xmn_bref", "xmn_bout", "xmn_ben",
                 "xmn_greplica", "xmn_nbias", "xmn_gtail", "xmn_gfb", "xmn_gin"]},
             {"kind": "resistor", "devices": ["xr_zero"]},
