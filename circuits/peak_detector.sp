@@ -113,20 +113,16 @@ xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
 * therefore has its foot pulled to vdda, which leaves its gate well below both its ends.
 * 0.5/4: diode for the 3 nA from the bias bank
 xmn_lref ileak ileak vss vss sg13_lv_nmos w=0.5u l=4u
-* twelve 0.15/50 in series, 600 um in all: about 1:100 (four 0.15/100 gave 1:40). The
-* 50 um segments keep the leak rows near the width of the amplifier rows.
+* six 0.15/50 in series: about 1:40 at tt. Four 0.15/100 in one piece gave 1:40; in 50 um
+* segments the chain passes less (twelve gave 1.3 V/s at tt on the extracted cell), and
+* with eight the channel's operating point at ss cold did not converge at code 1. The
+* segments keep the leak rows near the width of the amplifier rows.
 xmn_l1s1 lmid ileak l1s1 vss sg13_lv_nmos w=0.15u l=50u
 xmn_l1s2 l1s1 ileak l1s2 vss sg13_lv_nmos w=0.15u l=50u
 xmn_l1s3 l1s2 ileak l1s3 vss sg13_lv_nmos w=0.15u l=50u
 xmn_l1s4 l1s3 ileak l1s4 vss sg13_lv_nmos w=0.15u l=50u
 xmn_l1s5 l1s4 ileak l1s5 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s6 l1s5 ileak l1s6 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s7 l1s6 ileak l1s7 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s8 l1s7 ileak l1s8 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s9 l1s8 ileak l1s9 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s10 l1s9 ileak l1s10 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s11 l1s10 ileak l1s11 vss sg13_lv_nmos w=0.15u l=50u
-xmn_l1s12 l1s11 ileak l1x vss sg13_lv_nmos w=0.15u l=50u
+xmn_l1s6 l1s5 ileak l1x vss sg13_lv_nmos w=0.15u l=50u
 * two 0.15/45 in series, 90 um in all: about 1:10 (0.15/48 gave 1:6)
 xmn_l2s1 lmid ileak l2s1 vss sg13_lv_nmos w=0.15u l=45u
 xmn_l2s2 l2s1 ileak l2x vss sg13_lv_nmos w=0.15u l=45u

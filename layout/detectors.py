@@ -52,9 +52,6 @@ PLANS = {
             {"kind": "nmos", "devices": ["xmn_l1s1", "xmn_l1s2"]},
             {"kind": "nmos", "devices": ["xmn_l1s3", "xmn_l1s4"]},
             {"kind": "nmos", "devices": ["xmn_l1s5", "xmn_l1s6"]},
-            {"kind": "nmos", "devices": ["xmn_l1s7", "xmn_l1s8"]},
-            {"kind": "nmos", "devices": ["xmn_l1s9", "xmn_l1s10"]},
-            {"kind": "nmos", "devices": ["xmn_l1s11", "xmn_l1s12"]},
             {"kind": "nmos", "devices": ["xmn_l2s1", "xmn_l2s2"]},
             {"kind": "nmos", "devices": [
                 "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
