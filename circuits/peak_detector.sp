@@ -113,10 +113,10 @@ xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
 * therefore has its foot pulled to vdda, which leaves its gate well below both its ends.
 * 0.5/4: diode for the 3 nA from the bias bank
 xmn_lref ileak ileak vss vss sg13_lv_nmos w=0.5u l=4u
-* six 0.15/50 in series: about 1:40 at tt. Four 0.15/100 in one piece gave 1:40; in 50 um
-* segments the chain passes less (twelve gave 1.3 V/s at tt on the extracted cell), and
-* with eight the channel's operating point at ss cold did not converge at code 1. The
-* segments keep the leak rows near the width of the amplifier rows.
+* six 0.15/50 in series: about 1:40 at tt on the extracted cell. A chain of 50 um segments
+* passes less than one long device; twelve (600 um, as the four 0.15/150 before) passed under
+* 1:500, and with eight the channel's operating point at ss cold did not converge at code 1.
+* The segments keep the leak rows near the width of the amplifier rows.
 xmn_l1s1 lmid ileak l1s1 vss sg13_lv_nmos w=0.15u l=50u
 xmn_l1s2 l1s1 ileak l1s2 vss sg13_lv_nmos w=0.15u l=50u
 xmn_l1s3 l1s2 ileak l1s3 vss sg13_lv_nmos w=0.15u l=50u
