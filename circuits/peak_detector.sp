@@ -50,9 +50,11 @@ xmp_rup rmid gate vdda vdda sg13_lv_pmos w=0.15u l=10u
 xmp_rlo drain gate rmid vdda sg13_lv_pmos w=0.15u l=2u
 
 * rectifier guard
-* 0.15/10: gate and source on the guard, so it passes at most its own off current,
-* which is far above the off current of the pmos pair at every corner
-xmn_lim rmid guard guard vss sg13_lv_nmos w=0.15u l=10u
+* 0.45/10: gate and source on the guard, so it passes at most its own off current,
+* which is far above the off current of the pmos pair at every corner. At 0.15/10 the
+* drawn wiring on rmid cost the loop 35 degrees at 3 pA and ff hot; the larger standing
+* current keeps that node's pole clear of the crossing.
+xmn_lim rmid guard guard vss sg13_lv_nmos w=0.45u l=10u
 
 * boost gain reduction
 * While boost is high the output is tied to a replica of the boosted rectifier gate.
@@ -111,13 +113,19 @@ xmp_lguard lmid leaken guard vdda sg13_lv_pmos w=0.3u l=0.5u
 * therefore has its foot pulled to vdda, which leaves its gate well below both its ends.
 * 0.5/4: diode for the 3 nA from the bias bank
 xmn_lref ileak ileak vss vss sg13_lv_nmos w=0.5u l=4u
-* four 0.15/150 in series: about 1:100 (four 0.15/100 gave 1:40)
-xmn_l1a lmid ileak l1y vss sg13_lv_nmos w=0.15u l=150u
-xmn_l1b l1y ileak l1z vss sg13_lv_nmos w=0.15u l=150u
-xmn_l1c l1z ileak l1w vss sg13_lv_nmos w=0.15u l=150u
-xmn_l1d l1w ileak l1x vss sg13_lv_nmos w=0.15u l=150u
-* 0.15/90: about 1:10 (0.15/48 gave 1:6)
-xmn_l2 lmid ileak l2x vss sg13_lv_nmos w=0.15u l=90u
+* six 0.15/50 in series: about 1:40 at tt on the extracted cell. A chain of 50 um segments
+* passes less than one long device; twelve (600 um, as the four 0.15/150 before) passed under
+* 1:500, and with eight the channel's operating point at ss cold did not converge at code 1.
+* The segments keep the leak rows near the width of the amplifier rows.
+xmn_l1s1 lmid ileak l1s1 vss sg13_lv_nmos w=0.15u l=50u
+xmn_l1s2 l1s1 ileak l1s2 vss sg13_lv_nmos w=0.15u l=50u
+xmn_l1s3 l1s2 ileak l1s3 vss sg13_lv_nmos w=0.15u l=50u
+xmn_l1s4 l1s3 ileak l1s4 vss sg13_lv_nmos w=0.15u l=50u
+xmn_l1s5 l1s4 ileak l1s5 vss sg13_lv_nmos w=0.15u l=50u
+xmn_l1s6 l1s5 ileak l1x vss sg13_lv_nmos w=0.15u l=50u
+* two 0.15/45 in series, 90 um in all: about 1:10 (0.15/48 gave 1:6)
+xmn_l2s1 lmid ileak l2s1 vss sg13_lv_nmos w=0.15u l=45u
+xmn_l2s2 l2s1 ileak l2x vss sg13_lv_nmos w=0.15u l=45u
 * 0.3/4: about 1:1 with the two lower codes added, the output runs high at its larger drain voltage
 xmn_l3 lmid ileak l3x vss sg13_lv_nmos w=0.3u l=4u
 * 0.3/0.5: foot switches
@@ -134,8 +142,10 @@ xmp_l3off2 l3x leak1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 * hold
 * 0.5/75 rhigh, about 200 kohm: the loop zero with the hold capacitor
 xr_zero drain hold vss rhigh w=0.5u l=75u
-* 44.72/44.72: 3 pF
-xc_hold hold vss cap_cmim w=44.72u l=44.72u
+* 51.64/51.64: 4 pF. With 3 pF the zero sat at 265 kHz, and the drawn wiring on the
+* amplifier output lowered the 10 nA crossing at ff hot to 380 kHz (43 degrees). A larger
+* resistor moved the ss cold crossing into the higher poles (33 degrees at 280 kohm).
+xc_hold hold vss cap_cmim w=51.64u l=51.64u
 
 * guard follower of the hold, drives rmid, smid and lmid while their pairs are off
 * 0.15/0.5: little gate area on the hold; its offset only needs to be tens of mV
