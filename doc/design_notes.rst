@@ -361,6 +361,49 @@ Guard current
    it, fed from vdda, because a PMOS limiter fed from the guard collapses when
    the hold is below the PMOS threshold at ff_hot.
 
+Layout of the detectors
+-----------------------
+
+``layout/detectors.py`` reads both detector subcircuits and draws every
+device with the kit's PCells in rows that follow a placement plan at the top
+of the script. Each MOS row has its tap, and a routing channel above it holds
+one Metal3 track per net, with Metal4 columns between rows. The input pairs
+are common-centroid with dummies, and the hold capacitor lies over the top
+rows with its grounded bottom plate as a shield. The hold runs between ground
+tracks, the rectifier drain and OTA output keep an empty track on either
+side, and the switching lines take the far side of each channel. A device
+that the plan does not name goes into an extra row, and the script says so.
+Both cells pass the kit's KLayout DRC and LVS against their subcircuits, and
+the capacitance-only extraction replaces the estimated wire loads, which the
+drawn subcircuits no longer carry.
+
+Loop margin lost on the extracted detectors
+   With the first drawing, ``signoff run signoff/detectors.toml`` gave the
+   peak loop 42.4 degrees and the trough loop no unity-gain crossing at
+   ff_hot. Removing the extracted capacitance of one net at a time showed
+   three causes. The trough's 4/12 NMOS sensing device drew 3.2 pA of gate
+   current from the rectifier drain, which with the drawn junctions turned
+   the rectifier off at 3 pA (6/8 at the same area restores 98.5 degrees).
+   5.9 fF of wiring on the peak's ``rmid`` cost 34 degrees at 3 pA, fixed
+   by a 0.45/10 um guard device. The wiring on the peak's OTA output (20 fF)
+   and on ``pd`` cost 6 and 2.6 degrees at 10 nA, because a lower crossing
+   takes less lead from the hold's zero. Placing the rectifier devices side
+   by side cut that wiring to 17.3 fF, but left 43.0 degrees. A larger zero
+   resistor moved ff_hot and ss_cold against each other (0.5/105 um gave
+   32.7 degrees at ss_cold), so both holds are now 4 pF, which adds lead at
+   the ff_hot crossing without moving the ss_cold one. The extracted worst
+   margins are 48.6 degrees (peak, 10 nA, ss_cold) and 62.0 degrees
+   (trough, 10 nA, ff_hot), and the cells are 9,627 um2 (peak) and
+   8,429 um2 (trough), against about 2,500 um2 each in the plan. The long
+   leak devices are split into 50 um segments so the leak rows are no wider
+   than the others; six 0.15/50 um segments give code 1, since twelve gave
+   only 1.3 V/s and eight lost the channel's operating point at ss_cold.
+   With the 4 pF holds every code decays about 0.75 times as fast as the
+   3 pF figures under "Leak codes reach the drain", and code 1 of the peak
+   runs 1.5 to 2.4 times faster than the trough's. Figures from
+   ``signoff sim`` of ``detector_loop`` and ``detect`` on the extracted
+   cells.
+
 Comparator
 ----------
 

@@ -286,3 +286,28 @@ with the state of its fix. A finding marked open is listed in
        stay open.
      - ``psrr``; ``channel`` prints ``window1_ms`` and ``window2_ms``
        (``review-R20``)
+
+Changes after the first landing
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The hold capacitors grew from 3 pF to 4 pF for the extracted peak
+       loop's margin at ff_hot. Boost now slews 2.5 mV/us, and in the
+       122 us of RESET it moves a hold 305 mV, against the 320 mV that a
+       full-range spike can leave (S3). Every leak code decays 0.75 times
+       as fast.
+     - margin, outside the locked rows
+     - None yet. The boost current can rise by 5 % within the loop margin
+       at boost (78 degrees at worst).
+     - a full-range spike followed by a small one, still to come
+       (``channel-full-range`` in ``signoff/pending``)
+
