@@ -306,8 +306,7 @@ Changes after the first landing
        full-range spike can leave (S3). Every leak code decays 0.75 times
        as fast.
      - margin, outside the locked rows
-     - None yet. The boost current can rise by 5 % within the loop margin
-       at boost (78 degrees at worst).
+     - None yet.
      - a full-range spike followed by a small one, still to come
        (``channel-full-range`` in ``signoff/pending``)
 
