@@ -446,7 +446,12 @@ Bench and figure         ss, 70 C,    ff, 70 C,    ff, 0 C,    ss, 0 C,
 ``psrr_spike``           46.3 dB      59.0 dB      56.1 dB     64.7 dB
 ``psrr_lfp``             72.1 dB      60.1 dB      56.6 dB     68.3 dB
 ``comparator_delay``     0.966 us     0.834 us     0.902 us    1.053 us
+``peak_phase_margin``    59.8 deg     51.8 deg     53.7 deg    46.9 deg
+``trough_phase_margin``  63.7 deg     62.1 deg     64.9 deg    68.8 deg
 =======================  ===========  ===========  ==========  ==========
+
+The loop margins come from the extracted detectors (a later run of the target
+with the 4 pF holds), the other figures from the schematic.
 
 Spike-mode supply rejection at slow and hot
    ``psrr_spike`` misses at ss, 70 C and 1.14 V (46.3 dB against 50 dB).
