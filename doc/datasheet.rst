@@ -7,10 +7,11 @@ devices for 1.14 to 1.32 V and 0 to 70 C. A capacitive-feedback amplifier of
 sequencer turns every crossing of the threshold into one event, so that a
 recorder sends a peak, a trough and a crossing time per spike.
 
-Every figure in this document is a schematic simulation (``signoff sim`` or
-``signoff run`` on ``signoff/baftrack.toml``), unless it says otherwise. No
-block is drawn yet, so no figure comes from an extracted layout, and the
-Verilog-A model is not built yet.
+Every figure in this document is a simulation with ``signoff sim`` or
+``signoff run`` on ``signoff/baftrack.toml``. Both detectors are drawn, and
+every bench that holds them simulates their extracted netlists; the other
+blocks are schematics. Each figure says which. The Verilog-A model is not built
+yet.
 
 Operation
 ---------
@@ -19,8 +20,8 @@ In IDLE both detectors are boosted and follow ``amp_out``. When ``amp_out``
 falls below ``vthr`` the comparator raises ``cross``, which drops ``boost`` at
 once and sets a crossing latch in the sequencer. The latch keeps ``boost`` off
 until CAPTURE starts, two to three clock cycles later, so a crossing shorter
-than a cycle still gives an event. CAPTURE lasts 63 cycles and ends 1.98 to
-2.01 ms after the crossing. VALID then lasts one cycle with ``valid`` and
+than a cycle still gives an event. CAPTURE lasts 63 cycles and ends 65 to 66
+clock periods (1.984 to 2.014 ms) after the crossing. VALID then lasts one cycle with ``valid`` and
 ``freeze`` high, and you must sample ``peak`` and ``trough`` during it. RESET
 boosts both detectors for four cycles. If ``cross`` rose again after CAPTURE
 ended, the sequencer goes straight to CAPTURE, otherwise to IDLE. The dead time
@@ -58,7 +59,8 @@ Ports
      - 1 for spike mode, 0 for LFP mode
    * - ``leak1``, ``leak0``
      - digital in
-     - programmed decay of both holds, code 0 for none, flows only while boosted
+     - programmed decay of both holds, code 0 for none; a nonzero code also
+       acts during CAPTURE
    * - ``clk``, ``rst_n``
      - digital in
      - 32.768 kHz clock, active-low reset
@@ -81,7 +83,7 @@ Bias currents
      - Current
      - Direction
    * - ``ib_lna``
-     - 180 nA in spike mode, 30 nA in LFP mode
+     - 300 nA in spike mode, 30 nA in LFP mode
      - sunk from the amplifier's PMOS diode
    * - ``ib_peak``, ``ib_trough``
      - 100 nA each
@@ -96,7 +98,7 @@ Bias currents
      - 100 nA
      - sourced into the comparator's NMOS diode
    * - ``ctl``
-     - 10 nA in spike mode, about 0.3 nA in LFP mode
+     - 10 nA in spike mode, about 0.2 nA in LFP mode
      - through the pseudo-resistor replica, 640 devices of 0.15/40 um
 
 Design values
@@ -110,26 +112,37 @@ Design values
    * - amplifier capacitors
      - 112 pF input and 1 pF feedback cap_cmim on each side, 2 pF load
    * - amplifier input pair
-     - PMOS 100/2 um in ten fingers
+     - PMOS 50/4 um in five fingers, 5.15 uA of OTA current in spike mode
+       and 0.54 uA in LFP mode at tt
    * - reference
      - four-diode divider filtered by a 0.15/130 um PMOS and 20 pF, 54 to
        313 Hz over the corners
    * - amplifier rest level
-     - 0.5994 V at tt, 0.5695 V at ss_cold, 0.6732 V at ff_hot
-       (``ac_spike``, schematic)
+     - within 1 mV of ``vdda/2`` at tt, ss_cold and ff_hot (``ac_spike``,
+       schematic)
    * - spike-mode lower corner
-     - 154 Hz at tt, 185 Hz at ss_cold, 194 Hz at ff_hot (``ac_spike``,
+     - 156 Hz at tt, 190 Hz at ss_cold, 128 Hz at ff_hot (``ac_spike``,
        schematic)
    * - detector hold
-     - 3 pF cap_cmim behind a zero resistor of about 200 to 300 kOhm (rhigh)
+     - 4 pF cap_cmim behind a zero resistor of 0.5/75 um (peak) and
+       0.5/45 um (trough) of rhigh
    * - boost
-     - 10 nA, which slews a hold by 320 mV within RESET at every corner
+     - 10 nA, which slews a 4 pF hold by about 305 mV within RESET
    * - comparator
      - NMOS 16/2 um input pair, common-source second stage, Schmitt-trigger
        output, 0.87 to 0.99 us for 5 mV of overdrive (``comparator``,
        schematic)
    * - sequencer
      - 23 flops and about 85 gates of the sg13g2 library, clock pins buffered
+
+Layout
+------
+
+``layout/detectors.py`` draws both detectors with the kit's PCells. Both pass
+the kit's KLayout DRC and LVS against their subcircuits (``signoff run
+signoff/detectors.toml``). The peak detector is 104.3 x 92.3 um (9,627 um2)
+and the trough detector 102.9 x 81.9 um (8,429 um2), bounding boxes, about
+3.5 times the plan's 2,500 um2 each.
 
 Limits of this release
 ----------------------
@@ -138,7 +151,8 @@ The amplifier's input pair leaks picoamperes through gate tunnelling, and this
 current must flow through the pseudo-resistors. It lowers their resistance, so
 the input and feedback capacitors were scaled up tenfold to keep the lower
 corner. The input capacitors alone take about 149,000 um2, far above the plan's
-13,500 um2, and at ff_hot the LFP-mode lower corner is still 37.8 Hz.
+13,500 um2, and with a 200 pF electrode the gain is about 3 dB below its value
+with 1 nF.
 
 The reference is filtered at 54 to 313 Hz instead of the planned 5 Hz, which
 gives the 1 kHz supply rejection with a drop of at most 3.8 mV from the

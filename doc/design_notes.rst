@@ -669,6 +669,24 @@ Standard cells stop ngspice at clock edges
    outside the project. ``channel``, ``channel_typical`` and ``power`` keep
    no figure and stay in ``signoff/pending`` with this record.
 
+Crossing step leaves the sequencer in a wrong state
+   In the clean-clone ``.ci/run`` of commit 3cd6595, ``channel`` at ff_hot
+   ran both of its events (error ratio 0.309), while ``power`` and
+   ``channel_train`` at tt ran to their ends, found their crossings and
+   raised no ``valid``, and ``channel`` at tt and ss_cold stopped at its
+   first crossing. The whole channel at ss_cold now has an operating point.
+   A 3 ms run of the ``power`` deck at tt that wrote the sequencer's state
+   showed the cause: ``cross`` rose at 0.5187 ms, the crossing latch set and
+   ``boost`` fell, and CAPTURE began at 0.5593 ms, but the second flop of
+   the synchroniser toggled at 0.5182 and 0.5185 ms, inside the step that
+   took the crossing and away from any clock edge, and CAPTURE never ended.
+   A flop is bistable, and a Newton solve that takes its input through a
+   switching point in one long step can settle in the wrong one of its two
+   states, here most likely in a bit of the CAPTURE count. This is the same
+   failure as the stops, a wrong solution instead of a NaN. It leaves no
+   figure for ``power`` and ``channel_typical``; the 8.77 uW that the
+   ``power`` run averaged over 3 ms came without its event.
+
 Event count never checked
    The line ``let extra_events = valid3 > 0`` in the channel decks was read
    by ngspice as ``let extra_events = valid3`` with its output redirected to

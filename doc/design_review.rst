@@ -201,10 +201,11 @@ with the state of its fix. A finding marked open is listed in
        point.
      - ``channel`` at every corner, ``channel_typical``, ``power``. These
        runs now start from the operating point, and ``channel_train`` at tt
-       measured its first event, but every run stops with "timestep too
-       small" near a crossing or just after VALID, and at ss_cold the
-       operating point of the channel still fails, so none of them gives a
-       figure yet (listed under the rows in ``signoff/pending``).
+       ran both events of ``channel`` at ff_hot (error ratio 0.309), but at
+       tt and ss_cold the runs stop at their first crossing or leave the
+       sequencer in a wrong state there, so ``channel_typical`` and
+       ``power`` have no figure yet (listed under the rows in
+       ``signoff/pending``). The operating point at ss_cold converges.
    * - R14
      - ``detect`` at ss_cold and in 9 of 20 seeds measured an amplifier that had
        not settled.
@@ -267,8 +268,8 @@ with the state of its fix. A finding marked open is listed in
        ngspice at clock edges"). A pulse clock with 100 ps edges removed the
        overshoots at clock edges, and reltol 1e-3 cut the sequencer's time by
        2.5; the runs still stop near a crossing. The last clean-clone CI took
-       12.4 minutes and 46 minutes of CPU time with those runs stopping
-       early.
+       26.3 minutes and 106 minutes of CPU time, with the channel runs at tt
+       and ss_cold stopping at their first crossing.
      - ``.ci/run`` wall time in the README (``review-R19``)
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the
