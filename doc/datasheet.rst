@@ -160,9 +160,12 @@ filter's own gate current. The settling time of the channel after power-up is
 not measured yet.
 
 The channel benches start from the converged operating point with the
-sequencer in reset. The comparator threshold must ramp up from 0 V in the
-first 20 us of those runs, because the operating point of the channel does
-not converge with the comparator near its trip point. Each whole-channel run
-takes about 10 minutes per simulated millisecond. The open items, with their
-best figures, are listed in ``signoff/pending`` and in the results table of
-``README.md``.
+sequencer in reset. The comparator threshold ramps up from 0 V in the first
+20 us of those runs, because the operating point of the channel does not
+converge with the comparator near its trip point. The whole channel with its
+logic ran both events of ``channel`` at ff_hot (error ratio 0.309 in the
+clean-clone run of commit 3cd6595), but at tt and ss_cold the transistor runs
+stop, or leave the sequencer in a wrong state, at the step that takes the
+comparator's crossing, so ``channel_typical`` and ``power`` have no figure in
+this release. The open items, with their best figures, are listed in
+``signoff/pending`` and in the results table of ``README.md``.
