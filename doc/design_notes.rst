@@ -617,7 +617,7 @@ Standard cells stop ngspice at clock edges
    ``cross`` after its spike) and, with the diagnostic model, at 0.5206 ms
    (the first crossing, with Newton iterations of 3 to 5 V in the Schmitt
    trigger and in the sequencer's input buffer); ``channel_train``
-   ran its first event and stopped at 3.249 ms. Four attempts at the
+   ran its first event and stopped at 3.249 ms. Six attempts at the
    crossing, each a ``power`` or ``channel_train`` run at tt:
 
    - a charge tolerance of 3e-15 (``chgtol``): ``channel_train`` stopped at
@@ -648,6 +648,17 @@ Standard cells stop ngspice at clock edges
      1.14 V and 70 C, where the Schmitt trigger stops (below), with delays
      of 0.74 to 0.85 us. The Schmitt trigger is kept, because the inverters
      stop the whole channel at the same crossing.
+   - afterwards, steps held under 1 ns around each edge of ``cross``, only
+     in a copy of the ``power`` deck at tt: the deck stopped the transient
+     when the comparator's ``o2`` began to move, gave a bench pulse source
+     with no load a 1 ns period so that its breakpoints bound the step, and
+     resumed, then restored the source once ``cross`` had switched. The
+     first stop was followed by a point that did not converge, the second
+     flop of the synchroniser still toggled at 0.5182 and 0.5185 ms with no
+     clock edge (steps down to 5.7 ps), and the run stopped with "timestep
+     too small" at 0.605 ms. A retry that starts from a failed iterate can
+     converge to the other state of a flop, so small steps alone do not
+     make the crossing safe.
 
    The clean-clone ``.ci/run`` with the new clock and reltol 1e-3 (commit
    "Drive the channel clock from a pulse source with 100 ps edges and run at
