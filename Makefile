@@ -49,7 +49,8 @@ channel: all
 	$(PYTHON) -m baftrack.events build/signoff/baftrack.sim.channel_train/spec/channel_train/tt/run.log
 
 # Corner crossings outside the three signed-off corners, a record run outside CI
-CROSSINGS := ss_cold:temp=70 ff_hot:vdd=1.14,vddd=1.14 ff_hot:temp=0 ss_cold:vdd=1.32,vddd=1.32
+CROSSINGS := ss_cold:temp=70 ff_hot:vdd=1.14,vddd=1.14 ff_hot:temp=0 ss_cold:vdd=1.32,vddd=1.32 \
+	ss_fastpassives: ff_slowpassives:
 CROSSING_BENCHES := ac_spike psrr detector_loop comparator
 
 crossings: all
@@ -58,10 +59,10 @@ crossings: all
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		for crossing in $(CROSSINGS); do \
 			corner=$${crossing%%:*}; settings=$${crossing#*:}; \
-			tag=$$bench-$$corner-$$(echo $$settings | tr ',=' '__'); \
-			at=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+			tag=$$bench-$$corner$$(echo $$settings | tr ',=' '__' | sed 's/^./-&/'); \
+			at=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ][^ ]*/--at &/g'); \
 			echo "crossings: $$bench at $$corner $$settings"; \
-			signoff sim signoff/baftrack.toml $$bench --corner $$corner $$at --samples 0 -j 2 \
+			signoff sim benches/crossings.toml $$bench --corner $$corner $$at --samples 0 -j 2 \
 				--out build/crossings/$$tag > build/crossings/$$tag.log 2>&1 || status=1; \
 			grep '^row' build/crossings/$$tag.log | sed "s|^|$$corner $$settings: |" \
 				>> build/crossings/summary.txt || status=1; \

@@ -431,10 +431,10 @@ Corners outside the three
 
 ``make crossings`` runs each block's short bench once outside the three
 signed-off corners, with ``signoff sim ... --corner CORNER --at ...``, and
-writes ``build/crossings/summary.txt``. The corner keeps its process and
-passives and the settings change supply or temperature. Passives against
-transistors (a slow process with fast passives, for example) cannot be set
-this way and were not run. Schematic figures from one run of the target:
+writes ``build/crossings/summary.txt``. It runs ``benches/crossings.toml``,
+the channel's configuration with two more corners that set passives against
+transistors. Four crossings keep a signed-off corner's process and passives
+and change supply or temperature. Schematic figures from runs of the target:
 
 =======================  ===========  ===========  ==========  ==========
 Bench and figure         ss, 70 C,    ff, 70 C,    ff, 0 C,    ss, 0 C,
@@ -451,7 +451,23 @@ Bench and figure         ss, 70 C,    ff, 70 C,    ff, 0 C,    ss, 0 C,
 =======================  ===========  ===========  ==========  ==========
 
 The loop margins come from the extracted detectors (a later run of the target
-with the 4 pF holds), the other figures from the schematic.
+with the 4 pF holds), the other figures from the schematic. The two corners
+of passives against transistors, run with the same benches after the last
+clean-clone CI:
+
+=======================  ==========================  ==========================
+Bench and figure         ss, 0 C, 1.14 V, fast       ff, 70 C, 1.32 V, slow
+                         passives                    passives
+=======================  ==========================  ==========================
+``gain_spike``           40.14 dB                    40.06 dB
+``f_low_spike``          232.2 Hz                    105.0 Hz
+``f_high_spike``         15.04 kHz                   10.61 kHz
+``psrr_spike``           67.8 dB                     58.8 dB
+``psrr_lfp``             75.2 dB                     59.0 dB
+``comparator_delay``     0.969 us                    0.892 us
+``peak_phase_margin``    55.3 deg                    56.8 deg
+``trough_phase_margin``  60.3 deg                    74.2 deg
+=======================  ==========================  ==========================
 
 Spike-mode supply rejection at slow and hot
    ``psrr_spike`` misses at ss, 70 C and 1.14 V (46.3 dB against 50 dB).

@@ -109,7 +109,8 @@ Two commands cover normal work:
 SPICE, and draws both detectors with `layout/detectors.py` into `build/layout/`.
 `make crossings` runs the short bench of each block outside the three
 signed-off corners (slow and hot, fast and hot at low supply, fast and cold,
-slow and cold at high supply) and writes `build/crossings/summary.txt`; its last
+slow and cold at high supply, and passives against transistors, from
+`benches/crossings.toml`) and writes `build/crossings/summary.txt`; its last
 results are in the design notes. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
 runs one bench at one corner.
 
