@@ -117,9 +117,11 @@ runs one bench at one corner.
 ## Tools
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with the kit's OSDI models, Yosys with `read_slang`, Python 3 with pytest, GNU
-make, and `signoff`, the project's sign-off tool. `.ci/run` checks for each of
-them and installs pytest.
+with the kit's OSDI models, Yosys with `read_slang`, Python 3 with pytest, a
+Python with KLayout's `klayout` module for the layout script (`$PYTHON_EXE`,
+or `python3`), KLayout, Magic and Netgen for the checks of the drawn
+detectors, GNU make, and `signoff`, the project's sign-off tool. `.ci/run`
+checks for the commands among them and installs pytest.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
