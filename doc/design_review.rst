@@ -247,6 +247,9 @@ with the state of its fix. A finding marked open is listed in
      - margin of ``f_high_spike``
      - Every amplifier bench includes ``benches/frontend.sp``, which loads
        ``amp_out`` with both detectors, the comparator and 0.5 pF of reader.
+       ``detect``, ``coupling`` and ``ripple`` still carry their own copy of
+       the front end, with 20 fF in place of the comparator's input devices
+       (``detector-bench-harness`` in ``signoff/pending``).
      - ``ac_spike``, ``ac_lfp``, ``noise_spike``, ``noise_lfp``, ``psrr``,
        ``lna_loop``
    * - R18
