@@ -14,7 +14,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: logic layout
 
-logic: $(LOGIC)/sequencer.spice
+logic: $(LOGIC)/sequencer.spice $(LOGIC)/sequencer.vvp
+
+# Compile the RTL for co-simulation in the whole-channel benches
+$(LOGIC)/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 $(LOGIC)/cell_stubs.v: baftrack/logic_netlist.py
 	mkdir -p $(LOGIC)
@@ -44,8 +49,11 @@ signoff: all
 
 check: test signoff
 
+# Print the events of the train even where a row misses
+# signoff sim exits non-zero on a missed row, so its status is ignored; the
+# event table fails by itself on a run that stopped before its events.
 channel: all
-	signoff sim signoff/baftrack.toml channel_train --corner tt
+	-signoff sim signoff/baftrack.toml channel_train --corner tt
 	$(PYTHON) -m baftrack.events build/signoff/baftrack.sim.channel_train/spec/channel_train/tt/run.log
 
 # Corner crossings outside the three signed-off corners, a record run outside CI

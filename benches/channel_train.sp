@@ -3,7 +3,10 @@ channel with a spike train from two units
 
 * unit A at 800 uV, then unit B at 400 uV
 * The first spike starts 1.15 ms after reset is released, and the second
-* 2.25 ms after the first crossing, just past the dead time.
+* 2.25 ms after the first crossing, just past the dead time. The undershoot
+* after the first spike still holds amp_out under the threshold then, so the
+* second event starts at the next rising edge of cross, near 4.4 ms, and the
+* record runs on until its valid has been read.
 bsrc src 0 v = spike(time - 1.2m, 800u) + spike(time - 3.46m, 400u)
 
 .control
@@ -11,16 +14,15 @@ set num_threads=1
 save v(amp_out) v(peak) v(trough) v(valid) v(vthr) v(vddd)
 
 * threshold 4 mV below the settled amp_out
-op
-let rest = v(amp_out)
-let thr = rest - 4m
+stop when time = 1u
+tran 5u 6.8m
+let rest_v = v(amp_out)[length(v(amp_out)) - 1]
+let thr = rest_v - 4m
 alter vset dc = $&thr
-let rest_v = rest
+resume
 print rest_v
 
-tran 5u 5.6m
 meas tran supply find v(vddd) at=1m
-meas tran thr find v(vthr) at=1m
 let half = supply / 2
 
 * event 1

@@ -1,6 +1,6 @@
 * baftrack channel
-.subckt channel elec ref amp_out peak trough vthr iref mode leak1 leak0 clk rst_n
-+ cross valid boost freeze vdda vddd vss
+.subckt channel elec ref amp_out peak trough vthr iref mode leak1 leak0 cross boost
++ freeze vdda vss
 
 * bias and reference
 xbias iref mode ib_lna ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak
@@ -18,9 +18,6 @@ xtrough amp_out trough boost freeze leak0 leak1 ib_trough ileak_trough iboost_tr
 
 * comparator, low while amp_out is above vthr
 xcomp vthr amp_out cross ib_comp vdda vss comparator
-
-* sequencer on the digital supply
-xseq clk rst_n cross mode boost freeze valid vddd vss sequencer
 
 * wire loads between blocks
 * amp_out runs to both detectors and the comparator, so it is the longest net.

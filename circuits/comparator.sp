@@ -34,7 +34,7 @@ xm7 o2 d8 vss vss sg13_lv_nmos w=1u l=2u
 * output Schmitt trigger
 * o2 slews for microseconds near its trip point, and a plain inverter then hands
 * the logic a slow edge on cross. The feedback pair makes the output regenerate,
-* so cross switches in nanoseconds and cannot chatter on noise at o2.
+* so cross switches once and cannot chatter on noise at o2.
 * 0.5/0.5 and 1/0.5: stacks of the old output inverter, long to limit the crowbar current
 xmn1 out o2 sn vss sg13_lv_nmos w=0.5u l=0.5u
 xmn2 sn o2 vss vss sg13_lv_nmos w=0.5u l=0.5u
@@ -43,6 +43,12 @@ xmp2 sp o2 vdda vdda sg13_lv_pmos w=1u l=0.5u
 * 0.3/0.5: feedback, weaker than the stacks for a hysteresis of tens of mV at o2
 xmnf vdda out sn vss sg13_lv_nmos w=0.3u l=0.5u
 xmpf vss out sp vdda sg13_lv_pmos w=0.3u l=0.5u
+
+* output edge
+* 25.5/25.5 um, 1 pF: holds the regeneration on cross to tens of ns. The kit's
+* PSP model has no voltage limiting, and a regeneration of a few ns taken in one
+* long step drove Newton to NaN and stopped the channel runs at a crossing.
+xc_out out vss cap_cmim w=25.5u l=25.5u
 
 * wire loads
 xcw_o1 o1 vss cparasitic c=5f

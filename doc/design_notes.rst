@@ -6,33 +6,6 @@ cause and the fix. Where a limit is still missed, the attempts at it are listed
 with what each gave. Every figure names the run that made it; all are schematic
 simulations unless an entry says otherwise.
 
-Sequencer in ngspice
---------------------
-
-Flops toggled on both clock edges
-   A single ``sg13g2_dfrbpq_1`` wired as a divider, clocked straight from a
-   20 ns bench edge, changed state on some falling edges as well. With a slow
-   edge at its own clock inverter the flop keeps master and slave open
-   together for a moment. The synthesis script now buffers every clock pin
-   (``clkbufmap`` with ``sg13g2_buf_4``), and a divider behind such a buffer
-   counted correctly over 2 ms.
-
-Runs stopped with "timestep too small"
-   Standard-cell counters stopped at a clock edge with a timestep of 1e-18 s
-   in most combinations of integration method and tolerance that were tried
-   (trapezoidal and Gear at reltol 1e-3 to 3e-5, gmin 1e-13 to 1e-15, itl4 up
-   to 100, rshunt, vntol). A 4-bit counter ran for 6 ms without a fault only
-   with backward-Euler integration (``method=gear maxord=1``, reltol 1e-4)
-   and source edges that ngspice steps through in short pieces. The decks
-   then wrote each 10 ns digital edge as a piecewise-linear ramp of ten 1 ns
-   segments. The cause was found later and the clock was changed (the entry
-   "Standard cells stop ngspice at clock edges" under "Whole channel").
-
-   A charge tolerance of 1e-13 (``chgtol``) ran a 4-bit counter in a third
-   of the time, but the whole channel then stopped with "timestep too small"
-   at 2.45 ms, at its first event, in ``channel``, ``power`` and
-   ``channel_train`` alike. The default charge tolerance is kept.
-
 Amplifier
 ---------
 
@@ -421,10 +394,12 @@ Stop at fast, hot and low supply
    The ``comparator`` bench at ff with 1.14 V and 70 C once stopped with
    "timestep too small" at 1.088 ms, while the slow ramp that measures the
    offset passed the threshold and the Schmitt trigger regenerated, the same
-   simulator failure as in the whole channel (under "Whole channel"). After
-   the bias bank's amplifier branch was changed, the same case ran through
-   (0.834 us in ``make crossings``), so whether it stops is a matter of
-   where the steps fall.
+   simulator failure as in the whole channel (under "Standard-cell sequencer
+   in the channel runs"). After the bias bank's amplifier branch was changed,
+   the same case ran through (0.834 us in ``make crossings``), so whether it
+   stops is a matter of where the steps fall. The comparator's output now
+   carries 1 pF, which slows the regeneration (entry "Comparator edge stopped
+   the co-simulated runs" under "Whole channel").
 
 Corners outside the three
 -------------------------
@@ -483,6 +458,115 @@ Spike-mode supply rejection at slow and hot
 Whole channel
 -------------
 
+Sequencer co-simulated in the whole-channel runs
+   The whole-channel decks (``channel``, ``channel_train`` and the analog part
+   of ``power``) hold every analog block as transistors and run the
+   sequencer's RTL in the same ngspice process, through XSPICE ``d_cosim``
+   under Icarus. ``make`` compiles ``rtl/sequencer_cosim.sv``, a wrapper with
+   one input and one output vector, and ``rtl/sequencer.sv`` into
+   ``build/logic/sequencer.vvp``. The shared harness
+   ``benches/channel_harness.sp`` joins the ``channel`` subcircuit to it
+   through an ``adc_bridge`` with one threshold at ``vddd/2`` and a
+   ``dac_bridge`` with 1 ns edges on ``vddd``. Facts that shaped the harness:
+
+   - An ``adc_bridge`` gives X between ``in_low`` and ``in_high``, and Verilog
+     counts a clock that passes through X as two edges, so both thresholds
+     are the same.
+   - ``d_cosim`` holds its outputs at 0 through the operating point, and
+     ``boost`` must be high at t = 0. The wrapper gives ``boost`` inverted and
+     the output bridge inverts it back.
+   - Icarus runs once per ngspice process, so a deck holds one analysis. The
+     decks stop at 1 us, set ``vset`` 4 mV below ``amp_out`` with ``alter``
+     and resume. ngspice then prints "doAnalyses: Too many iterations without
+     convergence" at the stop. This is the last message of the dynamic gmin
+     stepping of the operating point, printed again in place of "pause
+     requested", and it marks no failure.
+   - The shim takes its time step from the Verilog precision, and with no
+     ``timescale`` Icarus counts in seconds. The wrapper sets 1 ns / 1 ps.
+   - With XSPICE bridges and ``maxord=1``, ngspice 45 writes past the end of
+     an array after the operating point. Under valgrind a 30 us run of the
+     co-simulated channel at ff_hot gave five invalid writes of 8 bytes just
+     after the operating point at ``maxord=1`` and none at order 2. Every
+     bench now integrates with second-order Gear. XSPICE also lowers
+     ``trtol`` to 1 for the whole circuit in these decks.
+
+   With the sequencer in RTL a run takes 45 to 60 s on one thread, against
+   34 to 48 minutes with the standard cells, which never ran every corner.
+
+Comparator edge stopped the co-simulated runs
+   The first co-simulated ``channel`` run at ss_cold stopped with "timestep
+   too small" at 1.4553 ms, where ``cross`` was about to fall after the first
+   spike, while tt and ff_hot ran. With the logic in RTL the only fast
+   switching stage left in the run is the comparator's Schmitt trigger, whose
+   regeneration of a few nanoseconds was taken inside one long step (the
+   failure described under "Standard-cell sequencer in the channel runs"). A
+   capacitor on the comparator output bounds the first Newton move of the
+   output stage, which is its current times the step over the node
+   capacitance. With 1 pF and with 2 pF on ``cross`` (bench copies) the same
+   run passed all three events at ss_cold and ff_hot with equal figures to
+   four digits, so the comparator now carries 1 pF of cap_cmim on its output.
+   The delay for 5 mV of overdrive moved from 0.87 to 0.99 us to 0.94 to
+   1.15 us (``comparator`` at each corner, schematic).
+
+Time reversal in the co-simulation
+   The Icarus shim prints "Error: time reversal" when the analog time falls
+   behind the Verilog time by more than one tick of the Verilog precision
+   (1 ps here). ``d_cosim`` gives Icarus an input at the time of its event.
+   When the answer comes at once (``boost`` falls with ``cross``) and the
+   accepted analog step ends more than ``d_cosim``'s ``delay`` later, it asks
+   for a breakpoint at the event time plus a third of ``delay`` and ngspice
+   redoes the step. A redo that is cut short lands before the Verilog time.
+   ``channel`` runs of a narrow spike (0.15 ms trough and 0.35 ms peak of
+   400 uV, alone in a 3.6 ms record at ff_hot, bench copies) gave this
+   matrix. Each cell is the number of reversals in two runs with the spike at
+   1.2153 and 1.2229 ms.
+
+   ===============================  ==========  ===========  ==========
+   Comparator output                ``delay``   clock edges  reversals
+   ===============================  ==========  ===========  ==========
+   no capacitor                     1 ns        1 ns         2
+   no capacitor                     10 ns       1 ns         0
+   no capacitor, 10 ns / 10 ns      1 ns        1 ns         0
+   1 pF                             1 ns        1 ns         0
+   1 pF                             1 ns        10 ns        0
+   1 pF (the harness)               10 ns       10 ns        0
+   ===============================  ==========  ===========  ==========
+
+   The two reversals put the analog time 0.66 and 0.12 ns behind Icarus, at
+   the rising edge of ``cross``. The same spike at 1.2 and 1.2077 ms gave
+   none. Each remedy removes the reversal on its own here. The harness keeps
+   all three that cost nothing in resolution: ``delay=10n`` on ``d_cosim``,
+   the slower ``cross`` edge, and 10 ns clock edges (a clock edge shorter
+   than ngspice's minimum breakpoint spacing is not a breakpoint, and the
+   bridge may then see it up to a step late). The 1 ps precision is kept. The
+   narrow spike stays in ``channel`` as its third event at every corner, and
+   no channel run since has printed a reversal.
+
+Second event of ``channel_train`` masked
+   ``channel_train`` at tt, run to 6.8 ms so that its second ``valid`` is
+   read, gives 3.30 for its second event (held 6.7 mV against the amplifier's
+   own 39.5 mV) and 0.005 for its first. The 800 uV spike leaves ``amp_out``
+   under the threshold from 2.15 to 3.76 ms, so the 400 uV spike at 3.46 ms
+   starts no event. When ``cross`` falls at 3.76 ms in IDLE, ``boost`` comes
+   back on and the holds follow ``amp_out`` through the spike's positive lobe.
+   The event starts at 4.43 ms, when the undershoot after the second spike
+   raises ``cross``, and captures only that undershoot. The sequencer does
+   what the plan asks, and the error is counted because the reference window
+   (1 ms before to 2 ms after the crossing) holds the whole second spike.
+
+   The undershoot is larger and longer than the high-pass alone gives. A
+   first-order high-pass at 150 Hz of the 800 uV test spike (numerical,
+   outside the benches) is 5.9 mV under rest at the end of the spike and back
+   above 4 mV under rest 0.4 ms later. The amplifier is 10.9 mV under rest at
+   the end of the spike and still 4.9 mV under 1.1 ms later (the run above),
+   and ``channel`` prints
+   an undershoot of 11.6 to 13.6 mV that stays under the threshold for 1.21
+   to 1.94 ms after the spike ends (``undershoot_800_mv`` and
+   ``masked_800_ms``, every corner). The excess is most likely the
+   pseudo-resistor conducting at the output swing, which the large-signal
+   work on the amplifier addresses (review row R22). Attempt 1 is the run
+   above. The row stays in ``signoff/pending`` with 3.30.
+
 Channel runs stopped or found no event
    The first channel runs started from initial conditions with a threshold
    fixed from the tt operating point of ``ac_spike``. ``amp_out`` settled
@@ -490,6 +574,44 @@ Channel runs stopped or found no event
    found, and at ss_cold the run stopped with "timestep too small". The decks
    now start from the operating point and set the threshold from their own
    ``amp_out``.
+
+Event count never checked
+   The line ``let extra_events = valid3 > 0`` in the channel decks was read
+   by ngspice as ``let extra_events = valid3`` with its output redirected to
+   a file named ``0``, so a third event was never counted. The decks now use
+   ``gt``.
+
+Standard-cell sequencer in the channel runs
+-------------------------------------------
+
+Until the sequencer's RTL was co-simulated, the whole-channel runs held the
+sequencer as standard cells of the kit. These entries record why that never ran
+through a crossing at every corner. The channel runs no longer hold the cells;
+``power`` still simulates them as transistors for the logic's own supply.
+
+Flops toggled on both clock edges
+   A single ``sg13g2_dfrbpq_1`` wired as a divider, clocked straight from a
+   20 ns bench edge, changed state on some falling edges as well. With a slow
+   edge at its own clock inverter the flop keeps master and slave open
+   together for a moment. The synthesis script now buffers every clock pin
+   (``clkbufmap`` with ``sg13g2_buf_4``), and a divider behind such a buffer
+   counted correctly over 2 ms.
+
+Runs stopped with "timestep too small"
+   Standard-cell counters stopped at a clock edge with a timestep of 1e-18 s
+   in most combinations of integration method and tolerance that were tried
+   (trapezoidal and Gear at reltol 1e-3 to 3e-5, gmin 1e-13 to 1e-15, itl4 up
+   to 100, rshunt, vntol). A 4-bit counter ran for 6 ms without a fault only
+   with backward-Euler integration (``method=gear maxord=1``, reltol 1e-4)
+   and source edges that ngspice steps through in short pieces. The decks
+   then wrote each 10 ns digital edge as a piecewise-linear ramp of ten 1 ns
+   segments. The cause was found later and the clock was changed (the entry
+   "Standard cells stop ngspice at clock edges" below).
+
+   A charge tolerance of 1e-13 (``chgtol``) ran a 4-bit counter in a third
+   of the time, but the whole channel then stopped with "timestep too small"
+   at 2.45 ms, at its first event, in ``channel``, ``power`` and
+   ``channel_train`` alike. The default charge tolerance is kept.
 
 Integration through the first crossing
    From the operating point, every setting tried except backward Euler at
@@ -713,9 +835,3 @@ Crossing step leaves the sequencer in a wrong state
    failure as the stops, a wrong solution instead of a NaN. It leaves no
    figure for ``power`` and ``channel_typical``; the 8.77 uW that the
    ``power`` run averaged over 3 ms came without its event.
-
-Event count never checked
-   The line ``let extra_events = valid3 > 0`` in the channel decks was read
-   by ngspice as ``let extra_events = valid3`` with its output redirected to
-   a file named ``0``, so a third event was never counted. The decks now use
-   ``gt``.

@@ -291,6 +291,120 @@ with the state of its fix. A finding marked open is listed in
      - ``psrr``; ``channel`` prints ``window1_ms`` and ``window2_ms``
        (``review-R20``)
 
+Findings on the drawn detectors
+-------------------------------
+
+The landing with the drawn detectors was reviewed by reading every netlist,
+bench, run log and the rendered layout, with short runs of the loops at both
+ends of the range, of the amplifier on large spikes and at power-up, and of
+the whole channel with the sequencer's RTL co-simulated. A finding marked open
+is listed in ``signoff/pending`` under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - ``detector_loop`` holds its input at 0.6 V only. At 0.25 V the trough
+       loop has 30.8 deg at 10 nA at ss_cold, and the peak loop has no
+       unity-gain crossing at 3 pA at ff_hot. At 0.89 V the trough loop has
+       no crossing at 3 pA at ff_hot.
+     - blocks ``peak_phase_margin``, ``trough_phase_margin`` over the range
+     - Open. Sweep the input level as well as the current, recompensate the
+       trough loop and balance the drain leakage at both ends.
+     - ``detector_loop`` over level and current, still to come
+       (``review-R21``)
+   * - R22
+     - No bench drives the amplifier beyond 800 uV. A 3 mV spike at ss_cold
+       gives 0.82 of the linear peak-to-trough and leaves ``amp_out`` 59 mV
+       under rest more than 1 ms later, because a single-device
+       pseudo-resistor conducts at that swing.
+     - function on large spikes
+     - Open. A pseudo-resistor that stays high-ohmic over the output swing,
+       and a ``large_signal`` review bench.
+     - ``large_signal``, still to come (``review-R22``)
+   * - R23
+     - The second event of ``channel_train`` was never read. After the
+       800 uV spike ``amp_out`` stays under the threshold until 3.76 ms at
+       tt, so the 400 uV spike at 3.46 ms starts no event, and its event
+       starts at the next rising edge of ``cross`` (4.43 ms).
+     - blocks ``channel_typical``
+     - The record runs to 6.8 ms, past the second ``valid``. The second
+       event captures only the undershoot after its spike and gives 3.30, so
+       ``channel_typical`` is open. ``channel`` prints the undershoot after
+       800 uV and the time it holds ``amp_out`` under the threshold, for the
+       datasheet. The undershoot is about twice that of a linear high-pass,
+       which points at R22.
+     - ``channel_train`` at tt; ``channel`` at every corner
+       (``undershoot_800_mv``, ``masked_800_ms``)
+   * - R24
+     - With the sequencer as standard cells, the kit's PSP model (no voltage
+       limiting) stops the whole-channel runs at a crossing or leaves a flop
+       in a wrong state, so ``channel``, ``channel_typical`` and ``power``
+       have no figure at every corner.
+     - blocks three rows and CI time
+     - The whole-channel decks co-simulate the sequencer's RTL under Icarus
+       (``d_cosim``) with every analog block as transistors, behind bridges
+       with one threshold, ``boost`` inverted through the operating point,
+       one analysis a deck and integration of order 2. ``power`` adds the
+       logic's supply from its cells as transistors. The comparator output
+       carries 1 pF so that its regeneration is resolved in time (change C2).
+     - ``channel`` at every corner, ``channel_train`` and ``power`` at tt;
+       ``.ci/run`` time in the README
+   * - R25
+     - The bias bank's comments on its pseudo-resistor replica and leak
+       reference do not match the simulated drives. Leak code 1 runs at
+       20 V/s (peak) and 8.4 V/s (trough) against 10 V/s designed. The LFP
+       lower corner is 9.69 Hz at ff, 70 C and 1.14 V.
+     - low
+     - Open. Correct the comments or sizes, and give each code's measured
+       rate in the datasheet.
+     - ``detect`` at each code; ``make crossings`` (``review-R25``)
+   * - R26
+     - A window counted in whole periods of the 30.518 us clock from an
+       asynchronous crossing spreads its end over one period, so the 30 us
+       range asked for in R20 cannot be met.
+     - low, in the plan
+     - The window must end within half a period (15.3 us) of 2.0 ms at every
+       phase of the crossing. Open until the sequencer bench runs its eight
+       phases.
+     - sequencer bench at eight phases, still to come (``review-R20``)
+   * - R27
+     - With the supplies ramped in 100 us and reset released at 1.1 ms,
+       ``amp_out`` is within 5 mV of rest only after 145 ms, a spurious event
+       fires at 2.9 ms and ``cross`` then stays high. A mode change jumps
+       ``amp_out`` by 212 mV.
+     - start-up and mode change
+     - Open. Drive the pseudo-resistors hard on in reset and in the blanking
+       after a mode change, and record the power-up time.
+     - a power-up record outside CI, still to come (``review-R27``)
+   * - R28
+     - In spike mode a 0.5 mV, 20 Hz field potential reaches ``amp_out`` as
+       about 6 mV and fires an event at a threshold 4 mV under rest. Supply
+       ripple of 20 mV at 100 kHz makes ``cross`` toggle.
+     - low
+     - Open. The datasheet gives the slow-wave attenuation, the undershoot
+       and the threshold a user needs.
+     - datasheet; the ``ripple`` stretch row (``review-R28``)
+   * - R29
+     - Co-simulated runs printed "Error: time reversal ... in Icarus Shim
+       VPI" at a rising edge of ``cross``, with the analog time about 1 ns
+       behind the Verilog time, and ``signoff`` voids such a run.
+     - voids ``channel`` runs by chance
+     - ``d_cosim`` answers at once and asks ngspice to redo a step that ran
+       past its delay, and a redo cut short lands behind Icarus. A narrow
+       spike at ff_hot reproduced it with a 1 ns delay, 1 ns clock edges and
+       the comparator without its output capacitor. Each of ``delay=10n``, a
+       10 ns Verilog precision and the 1 pF output removed it. The harness
+       keeps ``delay=10n``, the 1 pF output and 10 ns clock edges at 1 ps
+       precision (design notes, "Time reversal in the co-simulation").
+     - the narrow spike as the third event of ``channel`` at every corner
+
 Changes after the first landing
 -------------------------------
 
@@ -314,3 +428,13 @@ Changes after the first landing
      - a full-range spike followed by a small one, still to come
        (``channel-full-range`` in ``signoff/pending``)
 
+   * - C2
+     - The comparator output carries 1 pF of cap_cmim. Its Schmitt trigger
+       regenerated in a few nanoseconds, and a step that took that in one
+       Newton solve stopped the co-simulated ``channel`` at ss_cold. The edge
+       on ``cross`` now takes tens of nanoseconds, and the delay for 5 mV of
+       overdrive is 0.94 to 1.15 us over the corners.
+     - margin, outside the locked rows
+     - Kept, because the delay stays far inside its 20 us limit. The cost is
+       about 650 um2 of MIM.
+     - ``comparator`` and ``channel`` at every corner
