@@ -30,6 +30,42 @@ after a crossing is about 2.17 ms.
 After any change of ``mode`` the sequencer blanks crossings for 1024 cycles
 (31 ms) with ``boost`` on, while the amplifier settles at its new corner.
 
+Masking after a large spike
+---------------------------
+
+The spike-mode high-pass leaves ``amp_out`` under its rest level after a spike.
+While ``amp_out`` stays under ``vthr``, ``cross`` stays high, and a spike that
+arrives then starts no event of its own. Its event starts at the next rising
+edge of ``cross``, which usually comes from its own undershoot, and in IDLE the
+holds follow the signal again once ``cross`` falls, so the spike's trough and
+peak are lost. With the threshold 4 mV under rest, the 800 uV test spike gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot (mV)
+     - ``amp_out`` under ``vthr`` after the spike ends (ms)
+   * - tt
+     - 12.4
+     - 1.43
+   * - ss_cold
+     - 13.6
+     - 1.21
+   * - ff_hot
+     - 11.6
+     - 1.94
+
+These are ``undershoot_800_mv`` and ``masked_800_ms`` of the ``channel`` bench
+(amplifier schematic, detectors extracted). A spike that starts within about
+2.2 ms (ss_cold) to 2.9 ms (ff_hot) of the start of an 800 uV spike is
+therefore lost, against the 2.17 ms dead time of the sequencer. A threshold
+deeper than the undershoot is not masked at all, and a smaller spike masks for
+a shorter time: at ff_hot the undershoot after the 150 uV spike of
+``channel`` does not reach a threshold 4 mV under rest. In ``channel_train``
+at tt a 400 uV spike 2.25 ms after the crossing of an 800 uV spike is lost
+this way (error ratio 3.30 for its event).
+
 Ports
 -----
 
@@ -130,10 +166,20 @@ Design values
      - 10 nA, which slews a 4 pF hold by about 305 mV within RESET
    * - comparator
      - NMOS 16/2 um input pair, common-source second stage, Schmitt-trigger
-       output, 0.87 to 0.99 us for 5 mV of overdrive (``comparator``,
-       schematic)
+       output with 1 pF, 0.94 to 1.15 us for 5 mV of overdrive
+       (``comparator``, schematic)
    * - sequencer
      - 23 flops and about 85 gates of the sg13g2 library, clock pins buffered
+
+Power
+-----
+
+The channel draws 8.46 uW in spike mode at tt over one 800 uV spike and its
+event (``power``, limit 12 uW). The analog supply, with the 100 nA reference,
+gives 8.42 uW (7.01 uA at 1.2 V) in the co-simulated channel. The sequencer's
+cells as transistors, clocked at 32.768 kHz and driven with the same crossings,
+give 0.044 uW (0.037 uA). The detectors are extracted and the other blocks are
+schematics.
 
 Layout
 ------
@@ -162,10 +208,14 @@ not measured yet.
 The channel benches start from the converged operating point with the
 sequencer in reset. The comparator threshold ramps up from 0 V in the first
 20 us of those runs, because the operating point of the channel does not
-converge with the comparator near its trip point. The whole channel with its
-logic ran both events of ``channel`` at ff_hot (error ratio 0.309 in the
-clean-clone run of commit 3cd6595), but at tt and ss_cold the transistor runs
-stop, or leave the sequencer in a wrong state, at the step that takes the
-comparator's crossing, so ``channel_typical`` and ``power`` have no figure in
-this release. The open items, with their best figures, are listed in
+converge with the comparator near its trip point. In those benches the
+sequencer runs as RTL under Icarus beside the analog transistors, because the
+kit's PSP model has no voltage limiting and stops long runs with standard cells
+at a crossing. The logic's gates are therefore not in the channel runs, and
+its share of ``power`` comes from its cells as transistors over the same
+sequence of crossings.
+
+``channel_typical`` is missed, because the second spike of its train arrives
+while the first one's undershoot still holds ``cross`` high (see "Masking after
+a large spike"). The open items, with their best figures, are listed in
 ``signoff/pending`` and in the results table of ``README.md``.

@@ -264,16 +264,15 @@ with the state of its fix. A finding marked open is listed in
    * - R19
      - CI took 50 minutes and 200 minutes of CPU time on a clean clone.
      - CI
-     - Open. The timestep collapses where a step takes a switching standard
-       cell or the comparator's Schmitt trigger in one Newton solve: the kit's
-       PSP model has no voltage limiting, an iteration overshoots, and once it
-       reaches NaN ngspice cannot recover (design notes, "Standard cells stop
-       ngspice at clock edges"). A pulse clock with 100 ps edges removed the
-       overshoots at clock edges, and reltol 1e-3 cut the sequencer's time by
-       2.5; the runs still stop near a crossing. The last clean-clone CI took
-       26.3 minutes and 106 minutes of CPU time, with the channel runs at tt
-       and ss_cold stopping at their first crossing.
-     - ``.ci/run`` wall time in the README (``review-R19``)
+     - The timestep collapsed where a step took a switching standard cell or
+       the comparator's Schmitt trigger in one Newton solve, because the kit's
+       PSP model has no voltage limiting (design notes, "Standard cells stop
+       ngspice at clock edges"). The whole-channel runs now co-simulate the
+       sequencer's RTL (R24) and take 30 to 41 s each, and the comparator's
+       output carries 1 pF (C2). ``power`` takes 258 s, most of it for the
+       sequencer's cells alone. The clean-clone CI took 7.3 minutes and
+       44 minutes of CPU time.
+     - ``.ci/run`` wall time and CPU time in the README
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the
        amplifier is on ``vddd``. CAPTURE ends 1.953 to 1.984 ms after the

@@ -6,8 +6,10 @@ a level comparator, and a small sequencer turns each threshold crossing into one
 event. The recorder's radio then sends a peak, a trough and a crossing per spike
 instead of the raw waveform. Every analog block is a hand-written SPICE
 subcircuit of sg13_lv devices and kit passives, and the sequencer is
-synthesisable SystemVerilog mapped to the kit's standard cells, so the whole
-channel, logic included, runs as transistors in one ngspice simulation.
+synthesisable SystemVerilog mapped to the kit's standard cells. In the
+whole-channel benches every analog block is transistors and the sequencer's RTL
+runs in the same ngspice simulation through XSPICE `d_cosim` under Icarus; its
+synthesised cells are simulated as transistors for the logic's supply current.
 
 ```
  source - Re - Ce -> elec -+
@@ -31,16 +33,18 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 3cd6595
+The figures come from the clean-clone run of `.ci/run` on commit 795e7bf
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
-which is not built yet. That run took 26.3 minutes on 8 cores and 106 minutes
-of CPU time. `signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction
-and both loop rows on the extracted detectors), and `signoff/baftrack.toml`
-ended SIGNOFF OPEN with 21 of 30 rows met: every row that it did not meet is
-listed in `signoff/pending`.
+which is not built yet. In the whole-channel rows the sequencer runs as RTL
+beside the analog transistors, and `power` adds the supply of its cells as
+transistors. That run took 7.3 minutes on 8 cores and 44 minutes of CPU time.
+`signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction and both loop
+rows on the extracted detectors), and `signoff/baftrack.toml` ended SIGNOFF OPEN
+with 23 of 30 rows met: every row that it did not meet is listed in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -61,10 +65,10 @@ listed in `signoff/pending`.
 | coupling | at most 3 mV | 1.23 mV (extracted detectors) | ff_hot | met |
 | range_low | at most 0.25 V | 0.155 V (extracted detectors) | ff_hot | met |
 | range_high | at least 0.89 V | 0.99 V (extracted detectors) | all | met |
-| comparator_delay | at most 20 us | 0.99 us | ss_cold | met |
-| power | at most 12 uW | no figure: no event at tt (8.77 uW averaged over the run without it) | tt | pending |
-| channel_typical | at most 1 | no figure: both crossings found, no `valid` | tt | pending |
-| channel | at most 1 | 0.309 at ff_hot; the runs at tt and ss_cold stop at their first crossing | all | pending |
+| comparator_delay | at most 20 us | 1.15 us | ss_cold | met |
+| power | at most 12 uW | 8.46 uW (8.42 uW analog, 0.044 uW logic) | tt | met |
+| channel_typical | at most 1 | 3.30 (second event masked by the first one's undershoot; first event 0.005) | tt | pending |
+| channel | at most 1 | 0.313 (0.185 at tt, 0.073 at ss_cold) | ff_hot | met |
 | lna_phase_margin | at least 45 deg | 90.3 deg | tt | met |
 | peak_phase_margin | at least 45 deg | 48.6 deg (extracted, at 10 nA) | ss_cold | met |
 | trough_phase_margin | at least 45 deg | 62.0 deg (extracted, at 10 nA) | ff_hot | met |
@@ -74,25 +78,23 @@ listed in `signoff/pending`.
 | logic_setup_slack | at least 0 ns | not built | tt | pending |
 | logic_hold_slack | at least 0 ns | not built | tt | pending |
 | logic_route | 0 violations | not built | tt | pending |
-| ripple (stretch) | at most 2 mV | 5.48 mV (2.36 mV at best) | ss_cold | missed, gates nothing |
+| ripple (stretch) | at most 2 mV | 6.70 mV (3.27 mV at best) | ss_cold | missed, gates nothing |
 | noise_lfp (stretch) | at most 5 uV | 6.69 uV | ff_hot | missed, gates nothing |
 
 The drawn detectors are 9,627 um2 (peak) and 8,429 um2 (trough), bounding
 boxes. The amplifier rests within 1 mV of `vdda/2` at every corner (`rest_v` of
 `ac_spike`), and every bench's operating point converges by gmin stepping
-without the transient fallback, the whole channel at ss_cold included. At
-ff_hot the whole channel with its logic ran both of its events (held
-peak-to-trough 16.3 and 75.1 mV against the amplifier's own 14.1 and 75.9 mV,
-windows of 1.989 and 2.008 ms). At tt and ss_cold the `channel` runs stop with
-"timestep too small" at their first crossing (1.255 and 1.250 ms): the kit's
-PSP model has no voltage limiting, so a step that takes the comparator's
-Schmitt trigger or a standard cell through its switching point in one solve
-can drive a Newton iteration to NaN, from which ngspice does not recover. At tt
-`power` and `channel_train` ran to their ends, found their crossings and
-raised no `valid`, which is not explained yet. The design notes give the
-causes and the attempts. The planted fault
-(`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half its
-area) is caught by `gain_spike`.
+without the transient fallback. The whole channel ran all three events of
+`channel` (150 uV, 800 uV and a narrow 400 uV spike) at every corner, with
+windows of 1.983 to 2.012 ms from crossing to `valid`, in 41 s a run; no run
+printed an ngspice error or a co-simulation time reversal. `channel_train` at
+tt (30 s) reads both of its events: the first gives 0.005, but the 400 uV spike
+arrives while the 800 uV spike's undershoot still holds `amp_out` under the
+threshold, so its event starts late and misses it (datasheet, "Masking after a
+large spike"). `power` took 258 s, 243 s of it for the sequencer's cells as
+transistors. The design notes give the causes and the attempts. The planted
+fault (`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half
+its area) is caught by `gain_spike`.
 
 ## Use
 
@@ -100,13 +102,15 @@ Two commands cover normal work:
 
 - `make channel` simulates the whole channel at typical on a short spike train
   (the `channel_train` bench) and prints each event with its time, held peak,
-  held trough and the amplifier's own peak-to-trough.
+  held trough and the amplifier's own peak-to-trough. It takes about 30 s.
 - `make check` builds everything from source (the sequencer netlist), runs the
   Python tests and then `signoff run` on each configuration in `signoff/`.
 
 `make` alone synthesises the sequencer with Yosys and writes
 `build/logic/sequencer.spice`, checking each cell's port order against the kit's
-SPICE, and draws both detectors with `layout/detectors.py` into `build/layout/`.
+SPICE, compiles its RTL with Icarus into `build/logic/sequencer.vvp` for the
+co-simulated benches, and draws both detectors with `layout/detectors.py` into
+`build/layout/`.
 `make crossings` runs the short bench of each block outside the three
 signed-off corners (slow and hot, fast and hot at low supply, fast and cold,
 slow and cold at high supply, and passives against transistors, from
@@ -117,7 +121,9 @@ runs one bench at one corner.
 ## Tools
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with the kit's OSDI models, Yosys with `read_slang`, Python 3 with pytest, a
+with the kit's OSDI models and its Icarus shim for `d_cosim` (`ivlng.so`),
+Icarus Verilog built with its `libvvp` library, Yosys with `read_slang`,
+Python 3 with numpy and pytest, a
 Python with KLayout's `klayout` module for the layout script (`$PYTHON_EXE`,
 or `python3`), KLayout, Magic and Netgen for the checks of the drawn
 detectors, GNU make, and `signoff`, the project's sign-off tool. `.ci/run`
