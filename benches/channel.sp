@@ -4,9 +4,9 @@ channel with a 150 uV, an 800 uV and a narrow 400 uV spike
 * spikes
 * The first starts 1.15 ms after reset is released. Each later one starts after
 * the previous event's dead time and after amp_out has come back above the
-* threshold from the previous undershoot, which lasts to 7.2 ms at ff_hot. The
-* narrow spike (0.15 ms trough, 0.35 ms peak) once put the analog time behind
-* the Verilog time at the rising edge of cross.
+* threshold from the previous undershoot, which held cross high to 7.17 ms at
+* ff_hot in one run. The narrow spike (0.15 ms trough, 0.35 ms peak) once put
+* the analog time behind the Verilog time at the rising edge of cross.
 bsrc src 0 v = spike(time - 1.2m, 150u) + spike(time - 3.6m, 800u)
 + + shaped(time - 7.8m, 400u, 0.15m, 0.35m)
 
