@@ -33,8 +33,8 @@ rthr vthr_src vthr 10k
 * digital controls through a source resistance
 * The clock starts low and rst_n releases the sequencer at 50 us, so the
 * operating point has every flop reset and boost asserted. The clock edges
-* are 10 ns: the co-simulator sees an edge only at a breakpoint, and ngspice
-* drops the corners of a shorter ramp as breakpoints.
+* are 10 ns, because ngspice drops the corners of a much shorter ramp as
+* breakpoints and the bridge may then see the edge a long step late.
 vclk clk_src 0 pulse(0 {vddd} 10u 10n 10n 15.249u 30.518u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 50u 0 50.01u {vddd})
@@ -53,8 +53,9 @@ xdut elec ref amp_out peak trough vthr iref mode leak1 leak0 cross boost freeze
 * which Verilog counts as two clock edges. The co-simulator holds its outputs
 * at 0 through the operating point, so the RTL gives boost inverted and the
 * output bridge inverts it back. A delay of 10 ns lets the RTL's answer to cross
-* fall inside the accepted step; the default 1 ns made ngspice redo the step,
-* and a shorter redo put the analog time behind the Verilog time.
+* fall inside the accepted step. With the default 1 ns and a faster cross edge,
+* ngspice redid such a step, and a shorter redo put the analog time behind the
+* Verilog time (design notes, "Time reversal in the co-simulation").
 aseq_in [clk rst_n cross mode] [clk_d rst_n_d cross_d mode_d] logic_in
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 aseq [clk_d rst_n_d cross_d mode_d] [boost_n_d freeze_d valid_d] sequencer_rtl
