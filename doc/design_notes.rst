@@ -490,7 +490,7 @@ Sequencer co-simulated in the whole-channel runs
      bench now integrates with second-order Gear. XSPICE also lowers
      ``trtol`` to 1 for the whole circuit in these decks.
 
-   With the sequencer in RTL a run takes 30 to 41 s on one thread in the
+   With the sequencer in RTL a run takes 30 to 48 s on one thread in the two
    clean-clone ``.ci/run`` of this change, against 34 to 48 minutes with the
    standard cells, which never ran through every corner.
 
@@ -541,7 +541,8 @@ Time reversal in the co-simulation
    than ngspice's minimum breakpoint spacing is not a breakpoint, and the
    bridge may then see it up to a step late). The 1 ps precision is kept. The
    narrow spike stays in ``channel`` as its third event at every corner, and
-   no run of the clean-clone ``.ci/run`` of this change printed a reversal.
+   no run of the two clean-clone ``.ci/run`` of this change printed a
+   reversal.
 
 Second event of ``channel_train`` masked
    ``channel_train`` at tt, run to 6.8 ms so that its second ``valid`` is

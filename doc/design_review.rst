@@ -268,10 +268,11 @@ with the state of its fix. A finding marked open is listed in
        the comparator's Schmitt trigger in one Newton solve, because the kit's
        PSP model has no voltage limiting (design notes, "Standard cells stop
        ngspice at clock edges"). The whole-channel runs now co-simulate the
-       sequencer's RTL (R24) and take 30 to 41 s each, and the comparator's
-       output carries 1 pF (C2). ``power`` takes 258 s, most of it for the
-       sequencer's cells alone. The clean-clone CI took 7.3 minutes and
-       44 minutes of CPU time.
+       sequencer's RTL (R24) and take 30 to 48 s each, and the comparator's
+       output carries 1 pF (C2). ``power`` takes 258 to 356 s, most of it for
+       the sequencer's cells alone. The clean-clone CI took 9.6 minutes and
+       55 minutes of CPU time (7.3 and 44 minutes in an earlier run of the
+       same benches).
      - ``.ci/run`` wall time and CPU time in the README
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the

@@ -33,14 +33,16 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 795e7bf
+The figures come from the clean-clone run of `.ci/run` on commit 15e785a
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
 beside the analog transistors, and `power` adds the supply of its cells as
-transistors. That run took 7.3 minutes on 8 cores and 44 minutes of CPU time.
+transistors. That run took 9.6 minutes on 8 cores and 55 minutes of CPU time
+(an earlier clean-clone run of the same benches, commit 795e7bf, took 7.3 and
+44 minutes and gave the same figures).
 `signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction and both loop
 rows on the extracted detectors), and `signoff/baftrack.toml` ended SIGNOFF OPEN
 with 23 of 30 rows met: every row that it did not meet is listed in
@@ -86,12 +88,12 @@ boxes. The amplifier rests within 1 mV of `vdda/2` at every corner (`rest_v` of
 `ac_spike`), and every bench's operating point converges by gmin stepping
 without the transient fallback. The whole channel ran all three events of
 `channel` (150 uV, 800 uV and a narrow 400 uV spike) at every corner, with
-windows of 1.983 to 2.012 ms from crossing to `valid`, in 41 s a run; no run
+windows of 1.983 to 2.012 ms from crossing to `valid`, in 46 to 48 s a run; no run
 printed an ngspice error or a co-simulation time reversal. `channel_train` at
-tt (30 s) reads both of its events: the first gives 0.005, but the 400 uV spike
+tt (31 s) reads both of its events: the first gives 0.005, but the 400 uV spike
 arrives while the 800 uV spike's undershoot still holds `amp_out` under the
 threshold, so its event starts late and misses it (datasheet, "Masking after a
-large spike"). `power` took 258 s, 243 s of it for the sequencer's cells as
+large spike"). `power` took 356 s, most of it for the sequencer's cells as
 transistors. The design notes give the causes and the attempts. The planted
 fault (`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half
 its area) is caught by `gain_spike`.
