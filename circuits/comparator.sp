@@ -45,9 +45,10 @@ xmnf vdda out sn vss sg13_lv_nmos w=0.3u l=0.5u
 xmpf vss out sp vdda sg13_lv_pmos w=0.3u l=0.5u
 
 * output edge
-* 25.5/25.5 um, 1 pF: holds the regeneration on cross to tens of ns. The kit's
-* PSP model has no voltage limiting, and a regeneration of a few ns taken in one
-* long step drove Newton to NaN and stopped the channel runs at a crossing.
+* 25.5/25.5 um, 1 pF: slows the edge on cross to 50 to 150 ns (10 to 90 % at
+* ss_cold). The kit's PSP model has no voltage limiting, and a regeneration of a
+* few ns taken in one long step drove Newton to NaN and stopped the channel runs
+* at a crossing.
 xc_out out vss cap_cmim w=25.5u l=25.5u
 
 * wire loads

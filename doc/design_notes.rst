@@ -507,7 +507,9 @@ Comparator edge stopped the co-simulated runs
    run passed all three events at ss_cold and ff_hot with equal figures to
    four digits, so the comparator now carries 1 pF of cap_cmim on its output.
    The delay for 5 mV of overdrive moved from 0.87 to 0.99 us to 0.94 to
-   1.15 us (``comparator`` at each corner, schematic).
+   1.15 us (``comparator`` at each corner, schematic), and ``cross`` now rises
+   in 152 ns and falls in 51 ns, 10 to 90 % (a copy of the ``comparator`` deck
+   at ss_cold with two added measures).
 
 Time reversal in the co-simulation
    The Icarus shim prints "Error: time reversal" when the analog time falls

@@ -432,8 +432,9 @@ Changes after the first landing
      - The comparator output carries 1 pF of cap_cmim. Its Schmitt trigger
        regenerated in a few nanoseconds, and a step that took that in one
        Newton solve stopped the co-simulated ``channel`` at ss_cold. The edge
-       on ``cross`` now takes tens of nanoseconds, and the delay for 5 mV of
-       overdrive is 0.94 to 1.15 us over the corners.
+       on ``cross`` now rises in 152 ns and falls in 51 ns (10 to 90 % at
+       ss_cold), and the delay for 5 mV of overdrive is 0.94 to 1.15 us over
+       the corners.
      - margin, outside the locked rows
      - Kept, because the delay stays far inside its 20 us limit. The cost is
        about 650 um2 of MIM.
