@@ -15,7 +15,7 @@ vbias vbias 0 {vdd}
 iref vbias iref 100n
 vmode modesrc 0 {vddd}
 rmode modesrc mode 10k
-xbias iref mode vbias ctl vbias vbias 0 vbias 0 vbias ibank vbias 0 bias_bank
+xbias iref mode vbias ctl ctn vbias vbias 0 vbias 0 vbias ibank vbias 0 bias_bank
 vmeter ibank ib 0
 
 * hold the threshold

@@ -33,9 +33,9 @@ rleak1 leak1 0 10k
 
 * channel front end
 .include circuits/lna.sp
-xbias iref mode ib_lna ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak iboost_trough ib_comp vdda 0 bias_bank
+xbias iref mode ib_lna ctl ctn ib_peak ib_trough ileak_peak ileak_trough iboost_peak iboost_trough ib_comp vdda 0 bias_bank
 xvref vref vdda 0 vref_gen
-xlna elec ref amp_out vref ib_lna ctl vdda 0 lna
+xlna elec ref amp_out vref ib_lna ctl ctn vdda 0 lna
 xpeak amp_out peak boost freeze leak0 leak1 ib_peak ileak_peak iboost_peak vdet 0 peak_detector
 xtrough amp_out trough boost freeze leak0 leak1 ib_trough ileak_trough iboost_trough vdet 0 trough_detector
 

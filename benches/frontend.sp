@@ -11,7 +11,15 @@ vss vss 0 0
 iiref vdda iref 100n
 
 * electrode models
-vsig sig 0 0 ac 1
+* signal source: ac 1 for the small-signal decks, and test spikes of the shape of
+* the channel decks (0.3 ms trough, 0.7 ms peak) for a transient deck, which sets
+* sig_a1 to sig_a3 (amplitudes) and sig_t1 to sig_t3 (starts) after its include;
+* the later .param wins
+.param sig_a1=0 sig_a2=0 sig_a3=0 sig_t1=1m sig_t2=1m sig_t3=1m
+.func sig_lobe(x, w) = (x > 0 && x < w) ? sin(3.14159265 * x / w) : 0
+.func sig_spike(x, a) = -0.6 * a * sig_lobe(x, 0.3m) + 0.4 * a * sig_lobe(x - 0.3m, 0.7m)
+bsig sig_t 0 v = sig_spike(time - sig_t1, sig_a1) + sig_spike(time - sig_t2, sig_a2) + sig_spike(time - sig_t3, sig_a3)
+vsig sig sig_t 0 ac 1
 re_sig sig ee 20k
 ce_sig ee elec 1n
 rct_sig ee elec 10G
@@ -45,7 +53,7 @@ vthr thr_drive thr_src 0.01
 rthr thr_src vthr 10k
 
 * bias and reference
-xbias iref mode ib ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak
+xbias iref mode ib ctl ctn ib_peak ib_trough ileak_peak ileak_trough iboost_peak
 + iboost_trough ib_comp vdda vss bias_bank
 xvref vref vdda vss vref_gen
 
@@ -54,12 +62,12 @@ xvref vref vdda vss vref_gen
 * nodes that float while their branch is switched off, some corners and modes
 * fail every dc method.
 .nodeset v(vref)={0.5*vdd} v(amp_out)={0.5*vdd} v(peak)={0.5*vdd} v(trough)={0.5*vdd}
-.nodeset v(xpeak.gate)={0.6*vdd} v(xtrough.gate)={0.36*vdd} v(ctl)={0.3*vdd}
+.nodeset v(xpeak.gate)={0.6*vdd} v(xtrough.gate)={0.36*vdd} v(ctl)={0.3*vdd} v(ctn)={0.5*vdd}
 .nodeset v(xbias.c_ctl)=0.1 v(xbias.c_ctll)=0.1 v(xbias.c_lna1)=0.1
 
 * amplifier
 .if (amp_probe == 0)
-xamp elec ref amp_out vref ib ctl vdda vss lna
+xamp elec ref amp_out vref ib ctl ctn vdda vss lna
 .nodeset v(xamp.inp)={0.5*vdd} v(xamp.inn)={0.5*vdd}
 .endif
 
@@ -79,6 +87,7 @@ ctrough trough 0 100f
 xw_amp amp_out vss cparasitic c=30f
 xw_vref vref vss cparasitic c=5f
 xw_ctl ctl vss cparasitic c=5f
+xw_ctn ctn vss cparasitic c=5f
 xw_ib ib vss cparasitic c=5f
 xw_ib_peak ib_peak vss cparasitic c=5f
 xw_ib_trough ib_trough vss cparasitic c=5f

@@ -9,7 +9,7 @@ xcin_n inn ref cap_cmim w=273u l=273u
 xcf_p inp vref cap_cmim w=25.5u l=25.5u
 xcf_n inn amp_out cap_cmim w=25.5u l=25.5u
 xpr_p inp vref ctl vdda pseudo_res
-xpr_n inn amp_out ctl vdda pseudo_res
+xpr_n inn amp_out ctl ctn vdda tracking_res
 xota inp inn ota_drive ib vdda vss lna_ota
 xcl amp_out vss cap_cmim w=36.5u l=36.5u
 vinj amp_out ota_out dc 0 ac 1

@@ -1,6 +1,6 @@
 * bias bank
 
-.subckt bias_bank iref mode ib_lna ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak iboost_trough ib_comp vdda vss
+.subckt bias_bank iref mode ib_lna ctl ctn ib_peak ib_trough ileak_peak ileak_trough iboost_peak iboost_trough ib_comp vdda vss
 
 * reference diode, 100 nA
 * ten 0.5/20 fingers: one unit is 10 nA, strong enough inversion to leave the cascode room
@@ -57,8 +57,9 @@ xp_bot vss vss mid mid sg13_lv_pmos w=0.3u l=20u ng=1
 * 640 fingers of 0.15/40: each finger is a copy of one pseudo-resistor, narrow
 * width included, so the replica stays in weak inversion and tracks it over corners
 xp_rep ctl ctl mid vdda sg13_lv_pmos w=96u l=40u ng=640
-* 0.5/20: one 10 nA unit, about 16 pA per finger for a 150 to 200 Hz lower corner
-xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=20u ng=1
+* 0.5/40: half a 10 nA unit, about 8 pA per finger; with the tracking device
+* beside it the feedback path gives a 150 to 200 Hz lower corner
+xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=40u ng=1
 xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 
 * pseudo-resistor bias, lfp mode
@@ -66,6 +67,24 @@ xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 * through the pseudo-resistors sets most of the corner
 xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=900u ng=1
 xn_ctllt ctl cg c_ctll vss sg13_lv_nmos w=20u l=2u ng=1
+
+* gate shifter current for the amplifier's tracking pseudo-resistor, spike mode
+* two 0.15/8 fingers between mid and ctl: the replica's gate-source voltage on the
+* shifter's device, so the current that sets it there, about 0.2 nA, sets it again
+* at the amplifier's output over corners
+xp_trk ntrk ctl mid vdda sg13_lv_pmos w=0.3u l=8u ng=2
+* thick-oxide 0.35/20 diode and a 1:1 sink on ctn, its gate switched like the other
+* mode branches. A thin-oxide 0.15/40 diode sat at 12 mV at ff hot, unsaturated, so
+* its sink ran 3.4 times high, and leaked into ctl when switched off.
+xn_trkd ntrk ntrk vss vss sg13_hv_nmos w=0.35u l=20u ng=1
+xn_trk ctn gtrk vss vss sg13_hv_nmos w=0.35u l=20u ng=1
+* thick-oxide 0.6/0.45 switches: a thin-oxide gate at the supply leaks tens of pA,
+* as much as this branch carries
+xs_trkon gtrk mode ntrk vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xs_trkoff gtrk modeb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+* lfp mode: ctn pulled to vdda, which turns the tracking device and its shifter off
+* thick oxide, so that its gate at the digital level leaks nothing onto ctn
+xs_ctn ctn mode vdda vdda sg13_hv_pmos w=0.6u l=0.45u ng=1
 
 * mode switching at the mirror gates
 * a switched branch turns off at its bottom gate, because a series switch leaves the cascode

@@ -3,12 +3,12 @@
 + freeze vdda vss
 
 * bias and reference
-xbias iref mode ib_lna ctl ib_peak ib_trough ileak_peak ileak_trough iboost_peak
+xbias iref mode ib_lna ctl ctn ib_peak ib_trough ileak_peak ileak_trough iboost_peak
 + iboost_trough ib_comp vdda vss bias_bank
 xvref vref vdda vss vref_gen
 
 * amplifier
-xlna elec ref amp_out vref ib_lna ctl vdda vss lna
+xlna elec ref amp_out vref ib_lna ctl ctn vdda vss lna
 
 * detectors
 xpeak amp_out peak boost freeze leak0 leak1 ib_peak ileak_peak iboost_peak vdda vss
@@ -24,6 +24,7 @@ xcomp vthr amp_out cross ib_comp vdda vss comparator
 xw_amp amp_out vss cparasitic c=30f
 xw_vref vref vss cparasitic c=5f
 xw_ctl ctl vss cparasitic c=5f
+xw_ctn ctn vss cparasitic c=5f
 xw_ib_lna ib_lna vss cparasitic c=5f
 xw_ib_peak ib_peak vss cparasitic c=5f
 xw_ib_trough ib_trough vss cparasitic c=5f

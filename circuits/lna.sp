@@ -1,6 +1,6 @@
 * capacitive-feedback amplifier
 
-.subckt lna elec ref out vref ib ctl vdda vss
+.subckt lna elec ref out vref ib ctl ctn vdda vss
 
 * input capacitors, 112 pF
 xcin_p inp elec cap_cmim w=273u l=273u
@@ -12,8 +12,10 @@ xcf_p inp vref cap_cmim w=25.5u l=25.5u
 xcf_n inn out cap_cmim w=25.5u l=25.5u
 
 * dc paths of both inputs
+* The input's path sees only the electrode's few mV. The feedback path sees the
+* whole output swing, so its gate tracks the output in spike mode (tracking_res).
 xpr_p inp vref ctl vdda pseudo_res
-xpr_n inn out ctl vdda pseudo_res
+xpr_n inn out ctl ctn vdda tracking_res
 
 xota inp inn out ib vdda vss lna_ota
 

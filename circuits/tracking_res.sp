@@ -1,0 +1,21 @@
+* tracking pseudo-resistor
+
+.subckt tracking_res a b ctl ctn vdda
+* Two devices in parallel from a to b. xf has the fixed gate ctl of pseudo_res:
+* its current grows exponentially once b rises above a and is bounded the other
+* way. In spike mode xt's gate ctn sits one replica gate-source voltage below b, so
+* its current is bounded once b rises above a and grows the other way. Together
+* they conduct alike for either sign of the swing, so the output's positive lobe
+* moves no more charge than its negative lobe, and amp_out returns to rest
+* after a large spike within the high-pass time constant. In lfp mode ctn is at
+* vdda and xt is off.
+* 0.15/40: a pseudo_res finger, so in lfp mode both inputs' paths match; a
+* 0.15/80 device could not carry the input pair's gate current there
+xf a ctl b vdda sg13_lv_pmos w=0.15u l=40u ng=1
+* 0.15/40: a pseudo_res finger
+xt a ctn b vdda sg13_lv_pmos w=0.15u l=40u ng=1
+* two 0.15/8 fingers: the gate shifter, a diode from b carrying the bias bank's
+* ctn current. The same as the bias bank's xp_trk at its current, so ctn sits the
+* replica voltage below b; about 0.1 nA keeps ctn within tens of kHz of b.
+xmr b ctn ctn vdda sg13_lv_pmos w=0.6u l=8u ng=4
+.ends tracking_res
