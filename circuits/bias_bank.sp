@@ -54,18 +54,22 @@ xp_top mid mid vdda vdda sg13_lv_pmos w=0.3u l=20u ng=1
 xp_bot vss vss mid mid sg13_lv_pmos w=0.3u l=20u ng=1
 
 * pseudo-resistor bias, spike mode
-* 640 fingers of 0.15/40: each finger is a copy of one pseudo-resistor, narrow
-* width included, so the replica stays in weak inversion and tracks it over corners
+* 640 fingers of 0.15/40: each finger is a copy of the feedback path's fixed device
+* (tracking_res xf), narrow width included, so the replica stays in weak inversion
+* and tracks it over corners. Its well sits on its source mid, as xf's sits on the
+* output side at rest.
 xp_rep ctl ctl mid mid sg13_lv_pmos w=96u l=40u ng=640
-* 0.5/40: half a 10 nA unit, about 8 pA per finger; with the tracking device
-* beside it the feedback path gives a 150 to 200 Hz lower corner
-xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=40u ng=1
+* 0.5/50: 0.4 of a 10 nA unit, about 6 pA per finger; with the tracking device
+* beside it the feedback path gives a 150 to 290 Hz lower corner (ss cold to ff
+* hot). 0.5/40 gave 304 Hz at ff hot.
+xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=50u ng=1
 xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 
 * pseudo-resistor bias, lfp mode
-* 0.15/900: about 0.2 nA, a 2 to 3 Hz corner; at ff hot the input gate current
-* through the pseudo-resistors sets most of the corner
-xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=900u ng=1
+* 0.15/1800: about 0.1 nA, a 5.6 to 9.0 Hz corner; at ff hot the input pair's gate
+* current through the pseudo-resistors sets most of it. Against 0.15/900 it took
+* the ff hot corner from 13.8 to 11.9 Hz with a 0.15/40 input device.
+xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=1800u ng=1
 xn_ctllt ctl cg c_ctll vss sg13_lv_nmos w=20u l=2u ng=1
 
 * gate shifter current for the amplifier's tracking pseudo-resistor, spike mode
