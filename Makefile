@@ -10,7 +10,7 @@ LAYOUT := build/layout
 DETECTORS := peak_detector trough_detector
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout test signoff check channel crossings clean
+.PHONY: all logic layout test signoff check channel crossings plots clean
 
 all: logic layout
 
@@ -76,6 +76,10 @@ crossings: all
 				>> build/crossings/summary.txt || status=1; \
 		done; \
 	done; cat build/crossings/summary.txt; exit $$status
+
+# Layout plots for the datasheet: doc/img/*_layout.png are this target's output
+plots: layout
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/plot.py --layout $(LAYOUT) --out doc/img
 
 clean:
 	rm -rf build

@@ -47,32 +47,34 @@ peak are lost. With the threshold 4 mV under rest, the 800 uV test spike gives:
      - Undershoot (mV)
      - ``amp_out`` under ``vthr`` after the spike ends (ms)
    * - tt
-     - 12.4
-     - 1.43
+     - 10.1
+     - 0.84
    * - ss_cold
-     - 13.6
-     - 1.21
+     - 8.8
+     - 0.95
    * - ff_hot
-     - 11.6
-     - 1.94
+     - 14.0
+     - 1.01
 
 These are ``undershoot_800_mv`` and ``masked_800_ms`` of the ``channel`` bench
 (amplifier schematic, detectors extracted). A spike that starts within about
-2.2 ms (ss_cold) to 2.9 ms (ff_hot) of the start of an 800 uV spike is
-therefore lost, against the 2.17 ms dead time of the sequencer. A threshold
+1.8 ms (tt) to 2.0 ms (ff_hot) of the start of an 800 uV spike is therefore
+masked, which lies within the 2.17 ms dead time of the sequencer. A threshold
 deeper than the undershoot is not masked at all, and a smaller spike masks for
-a shorter time: at ff_hot the undershoot after the 150 uV spike of
-``channel`` does not reach a threshold 4 mV under rest. In ``channel_train``
-at tt a 400 uV spike 2.25 ms after the crossing of an 800 uV spike is lost
-this way (error ratio 3.30 for its event).
+a shorter time. In ``channel_train`` at tt a 400 uV spike 2.25 ms after the
+crossing of an 800 uV spike starts its own event (error ratio 0.078). Before
+the feedback path had its tracking pseudo-resistor, the undershoot held
+``amp_out`` under the threshold for 1.2 to 1.9 ms, and that event was lost
+(error ratio 3.30).
 
 Large spikes
 ------------
 
-The feedback pseudo-resistor conducts at large output swings, which compresses
-a large spike and deepens the undershoot after it. The review bench
-``large_signal`` (amplifier schematic with its loads) gives, for spikes of 1, 2
-and 3 mV of the test shape:
+The feedback path's fixed-gate pseudo-resistor still conducts exponentially on
+a large positive lobe, which compresses a large spike and deepens the
+undershoot after it; the tracking device beside it conducts on the negative
+lobe. The review bench ``large_signal`` (amplifier schematic with its loads,
+``signoff sim``) gives, for spikes of 1, 2 and 3 mV of the test shape:
 
 .. list-table::
    :header-rows: 1
@@ -81,18 +83,19 @@ and 3 mV of the test shape:
      - Peak-to-trough / (100 x source): 1, 2, 3 mV
      - ``amp_out`` from rest 1 ms after the spike (mV)
    * - tt
-     - 0.920, 0.878, 0.845
-     - -7.5, -25.4, -53.6
+     - 0.934, 0.878, 0.796
+     - -3.8, -10.0, -15.7
    * - ss_cold
-     - 0.891, 0.849, 0.818
-     - -7.2, -25.3, -54.2
+     - 0.938, 0.890, 0.813
+     - -5.1, -14.8, -25.4
    * - ff_hot
-     - 0.943, 0.905, 0.873
-     - -7.2, -23.7, -49.8
+     - 0.911, 0.874, 0.827
+     - -3.1, -7.6, -12.0
 
 The detectors compare against the amplifier's own output, so the compression
-does not enter the detector rows, but a spike of 2 mV or more masks the next
-spike for several milliseconds at a threshold 4 mV under rest.
+does not enter the detector rows, but a spike of 2 mV or more leaves
+``amp_out`` under a threshold 4 mV under rest for more than 1 ms after it
+ends, and masks the next spike for that time.
 
 Ports
 -----
@@ -162,8 +165,13 @@ Bias currents
      - 100 nA
      - sourced into the comparator's NMOS diode
    * - ``ctl``
-     - 10 nA in spike mode, about 0.2 nA in LFP mode
-     - through the pseudo-resistor replica, 640 devices of 0.15/40 um
+     - 4 nA in spike mode, about 0.1 nA in LFP mode
+     - through the pseudo-resistor replica, 640 devices of 0.15/40 um with
+       their well on their source
+   * - ``ctn``
+     - the shifter current of the tracking pseudo-resistor in spike mode;
+       pulled to ``vdda`` in LFP mode
+     - sunk from the shifter diode on ``amp_out``
 
 Design values
 -------------
@@ -181,11 +189,14 @@ Design values
    * - reference
      - four-diode divider filtered by a 0.15/130 um PMOS and 20 pF, 54 to
        313 Hz over the corners
+   * - pseudo-resistors
+     - input path one 0.15/55 um PMOS, well on the input node; feedback path
+       a fixed-gate and a tracking 0.15/40 um PMOS, wells on ``amp_out``
    * - amplifier rest level
-     - within 1 mV of ``vdda/2`` at tt, ss_cold and ff_hot (``ac_spike``,
-       schematic)
+     - 22 mV above ``vdda/2`` at tt, 8 mV at ss_cold, 46 mV at ff_hot
+       (``rest_v`` of ``ac_spike``, schematic)
    * - spike-mode lower corner
-     - 156 Hz at tt, 190 Hz at ss_cold, 128 Hz at ff_hot (``ac_spike``,
+     - 197 Hz at tt, 145 Hz at ss_cold, 267 Hz at ff_hot (``ac_spike``,
        schematic)
    * - detector hold
      - 4 pF cap_cmim behind a zero resistor of 0.5/75 um (peak) and
@@ -216,7 +227,17 @@ Layout
 the kit's KLayout DRC and LVS against their subcircuits (``signoff run
 signoff/detectors.toml``). The peak detector is 104.3 x 92.3 um (9,627 um2)
 and the trough detector 102.9 x 81.9 um (8,429 um2), bounding boxes, about
-3.5 times the plan's 2,500 um2 each.
+3.5 times the plan's 2,500 um2 each. The plots below are drawn by ``make
+plots`` (``layout/plot.py``) from those layouts, with the kit's layer colours;
+the hold capacitor lies over the upper rows.
+
+.. figure:: img/peak_detector_layout.png
+
+   Peak detector, as ``layout/detectors.py`` draws it.
+
+.. figure:: img/trough_detector_layout.png
+
+   Trough detector, as ``layout/detectors.py`` draws it.
 
 Limits of this release
 ----------------------

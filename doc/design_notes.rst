@@ -571,62 +571,87 @@ Second event of ``channel_train`` masked
    work on the amplifier addresses (review row R22). Attempt 1 is the run
    above.
 
-   Attempt 2 is a tracking pseudo-resistor on the feedback path, kept on the
-   branch ``tracking-res`` and not in the product. Beside the fixed-gate
-   0.15/40 um device a second 0.15/40 um device has its gate one replica
-   gate-source voltage below ``amp_out``: a diode-connected shifter (four
-   0.15/8 um fingers) hangs from ``amp_out`` and carries a current that a
-   two-finger copy in the bias bank draws at the replica's own gate-source
+   Attempt 2 is a tracking pseudo-resistor on the feedback path
+   (``circuits/tracking_res.sp``). Beside the fixed-gate 0.15/40 um device a
+   second 0.15/40 um device has its gate one replica gate-source voltage below
+   ``amp_out``: a diode-connected shifter hangs from ``amp_out`` and carries a
+   current that a copy in the bias bank draws at the replica's own gate-source
    voltage. That device's current is bounded while ``amp_out`` is above the
    input node and grows the other way, so the two together conduct alike for
    either sign of the swing. In LFP mode a thick-oxide switch pulls the
-   shifter's node to ``vdda`` and the device is off. The spike-mode replica
-   current went from 10 to 5 nA. Schematic runs (``signoff sim``, one bench
-   and corner at a time):
+   shifter's node to ``vdda`` and the device is off. With every well at
+   ``vdda`` and the spike-mode replica current at 5 nA it met the row
+   (``channel_train`` at tt 0.076, schematic, ``signoff sim``), with
+   ``ac_spike`` lower corners of 150, 170 and 182 Hz (ss_cold, tt, ff_hot),
+   but ``psrr_lfp_mismatch`` then missed at tt: seed 13 of 20 found no
+   LFP-mode operating point (next entry). Two sizings before it failed: the
+   tracking device alone, with no fixed-gate device beside it, gave 89, 188
+   and 291 Hz (its current grows with the input pair's gate current, 10 to
+   43 pA over corners), and a thin-oxide 0.15/40 um mirror for the shifter's
+   current sat at 12 mV at ff_hot and ran 3.4 times high (416 Hz).
 
-   - ``channel_train`` at tt: 0.076, met (0.003 and 0.076 for the two
-     events). The 400 uV spike starts its own event at 3.47 ms.
-   - ``ac_spike`` lower corner 150, 170 and 182 Hz at ss_cold, tt and
-     ff_hot (155.7, 190.3 and 128.0 Hz before); ``ac_lfp`` lower corner
-     2.45, 2.54 and 5.29 Hz (2.73, 2.44 and 9.18 Hz before).
-   - ``large_signal``: 1 ms after spikes of 1, 2 and 3 mV, ``amp_out`` is
-     4.6, 12.6 and 19.5 mV under rest at tt (7.5, 25.4 and 53.6 mV before);
-     the peak-to-trough ratios are 0.94, 0.88 and 0.80 (0.92, 0.88 and 0.85
-     before).
-   - ``channel`` at ff_hot 0.333, ``psrr`` at tt, ss_cold and ff_hot,
-     ``noise_spike`` at ff_hot (7.81 uV) and ``lna_loop`` at tt (90.3
-     degrees) met.
-   - ``psrr_lfp_mismatch`` missed at tt: seed 13 of 20 finds no LFP-mode
-     operating point (next entry), so the row that is met now would fail.
-
-   Two sizings before it failed: the tracking device alone, with no
-   fixed-gate device beside it, gave 89, 188 and 291 Hz (its current grows
-   with the input pair's gate current, 10 to 43 pA over corners), and a
-   thin-oxide 0.15/40 um mirror for the shifter's current sat at 12 mV at
-   ff_hot and ran 3.4 times high (416 Hz). The row stays in
-   ``signoff/pending`` with 3.30 until the LFP operating point holds over
-   mismatch with this circuit.
+   Attempt 3, in the product, moves the wells off ``vdda`` (next entry). The
+   input's pseudo-resistor has its well on the input node and is 0.15/55 um;
+   the feedback path's two devices have their wells on ``amp_out``, and the
+   bias bank's replica its well on its source. The shifter and its copy keep
+   their wells at ``vdda``, so they still match each other, and are 0.6/2 um
+   fingers (eight and four) to win back the current that the replica's
+   smaller gate-source voltage costs them (two 0.15/8 um fingers carried
+   4.5 pA at tt). The spike-mode replica current is 4 nA and the LFP-mode one
+   about 0.1 nA. Schematic runs (``signoff sim``, one bench and corner each):
+   ``channel_train`` at tt 0.078 (0.004 and 0.078 for the two events), met;
+   ``channel`` 0.189, 0.073 and 0.369 (tt, ss_cold, ff_hot), with the 800 uV
+   spike's undershoot at 10.1, 8.8 and 14.0 mV and under the threshold for
+   0.84, 0.95 and 1.01 ms after the spike; ``ac_spike``
+   lower corners 145, 197 and 267 Hz and ``rest_v`` 8, 22 and 46 mV above
+   ``vdda/2`` (ss_cold, tt, ff_hot); ``ac_lfp`` lower corners 7.2, 5.1 and
+   9.3 Hz; ``psrr`` tt met with all 20 seeds. A whole ``make check`` on the
+   same circuit with a 0.15/60 um input device met every built row
+   (LFP corner 8.77 Hz and spike corner 287 Hz at ff_hot); 0.15/55 was then
+   taken because 0.15/60 left ``amp_out`` 50.3 mV above ``vdda/2`` at ff_hot.
+   Sizings on the way that failed: the input's well on its node at 0.15/40
+   lifted the LFP corner at ff_hot to 13.8 Hz, because in LFP mode at ff_hot
+   the input pair's gate current (1.3 to 2.7 pA into the gates) follows the
+   level of the inputs and this device sets that level; 0.15/80 gave 8.7 Hz
+   there but 10.8 and 13.5 Hz at tt and ss_cold and a 388 Hz spike corner;
+   every well on the input side (the feedback devices' too) gave 16.7 Hz;
+   halving the LFP replica current alone took 13.8 to 11.9 Hz, and a quarter
+   of it lost the LFP corner at tt (no roll-off above 0.01 Hz); a 5 nA
+   spike-mode replica current with the 0.15/60 input device gave 304 Hz at
+   ff_hot.
 
 LFP-mode operating point lost in some mismatch seeds
    ``psrr`` solves the LFP-mode operating point of every mismatch seed from
-   scratch. In some seeds no method converges: plain Newton gives NaN on
-   ``iref``, dynamic gmin stepping fails at its first steps near 0.01 S, and
-   true gmin stepping and source stepping fail too. ngspice then falls back
-   to its transient operating point, which leaves ``vref`` near 0 V and
-   ``amp_out`` near 0.1 V, and the seed reads 15 to 50 dB. The circuit as
-   committed fails in this way at seeds 24, 38 and 42 of seeds 21 to 60 (an
-   LFP-mode ``op`` of the ``psrr`` deck per seed, outside signoff); seeds 1
-   to 20, which signoff runs, all converge. Any change to the number of
-   devices before the amplifier's OTA moves the mismatch draws, and the
-   tracking pseudo-resistor above failed at seeds 13, 18, 42, 44 and 52 of
-   1 to 60. Tried on failing seeds without effect: nodesets from the
-   nominal LFP solution on 43 nodes, a nodeset on ``iref``, other nodesets
-   on ``ctn``, ``ctl`` and the off cascode sources, ``gminfactor``,
-   ``gminsteps``, ``srcsteps``, ``itl1``, ``noopiter``, other ``gmin``,
-   ``reltol``, ``vntol`` and ``abstol``, a clamp diode from ``iref`` to
-   ``vdda``, and the LFP current mirror built from three devices in series.
-   Removing the amplifier lets the bias bank converge. The cause is not
-   found yet, and it is listed in ``signoff/pending``.
+   scratch. With every pseudo-resistor's well at ``vdda``, no method
+   converged in some seeds: dynamic gmin stepping failed at its first steps
+   near 0.01 S, true gmin stepping and source stepping failed too, and
+   ngspice fell back to its transient operating point, which left ``vref``
+   near 0 V and ``amp_out`` near 0.1 V, so the seed read 15 to 50 dB. The
+   circuit before the tracking pseudo-resistor failed at seeds 24, 38 and 42
+   of 1 to 60, and with it at 13, 18, 42, 44 and 52 (an LFP-mode ``op`` of
+   the ``psrr`` deck per seed, outside signoff). Tried without effect:
+   nodesets from the nominal LFP solution on 43 nodes, a nodeset on
+   ``iref``, other nodesets on ``ctn``, ``ctl`` and the off cascode sources,
+   ``gminfactor``, ``gminsteps``, ``srcsteps``, ``itl1`` (10, 50, 500),
+   ``noopiter``, other ``gmin``, ``gshunt``, ``reltol``, ``vntol`` and
+   ``abstol``, a clamp diode from ``iref`` to ``vdda``, and the LFP current
+   mirror built from three devices in series; ``pivrel`` and ``pivtol``
+   only changed which seeds failed. A solution existed in each failing seed:
+   a DC sweep of ``mode`` from spike to LFP mode reached it, and an ``op``
+   with that sweep's end as nodesets converged.
+
+   The failures follow the input node. It has no DC path but the input
+   pseudo-resistor, whose p+ diffusion on that node faced a well at
+   ``vdda`` (or, tried next, at ``vref``). With the input pseudo-resistors
+   replaced by linear 100 GOhm resistors, all 60 seeds converged; with the
+   input device's well on the input node, 60 of 60 converged at 0.15/40 and
+   0.15/55 um and 59 (all but seed 56) at 0.15/60 um; with its well on
+   ``vref``, 4 of 60 still failed. That points at Newton steps on the input
+   node through that junction, which the kit's models do not limit, but it
+   is not proven. The input pseudo-resistor's well now sits on the input
+   node, and the product converges in all of seeds 1 to 60 (per-seed LFP
+   ``op`` outside signoff, 0.15/55 um input device). What the well costs is
+   in the entry above.
 
 Mode change stops a transient at ``iref``
    A transient that switches ``mode`` from spike to LFP, with the mode

@@ -325,14 +325,16 @@ is listed in ``signoff/pending`` under its own key.
        under rest more than 1 ms later, because a single-device
        pseudo-resistor conducts at that swing.
      - function on large spikes
-     - Open. ``large_signal`` (review bench, every corner) now prints the
+     - Partly fixed. ``large_signal`` (review bench, every corner) prints the
        amplifier's own peak-to-trough against 100 times the source and the
-       distance of ``amp_out`` from rest 1 ms after spikes of 1, 2 and 3 mV:
-       at tt 0.92, 0.88 and 0.85, and 7.5, 25.4 and 53.6 mV under rest. A
-       linear 170 Hz high-pass alone is 3.0, 6.0 and 9.0 mV under rest there,
-       so the 5 mV aim at 2 mV cannot be met at this corner frequency. A
-       tracking pseudo-resistor halves the distance but is not landed (design
-       notes, ``channel_train``).
+       distance of ``amp_out`` from rest 1 ms after spikes of 1, 2 and 3 mV.
+       With a single device it was 0.92, 0.88 and 0.85, and 7.5, 25.4 and
+       53.6 mV under rest at tt. The feedback path now has a tracking
+       pseudo-resistor beside the fixed-gate one: 0.934, 0.878 and 0.796, and
+       3.8, 10.0 and 15.7 mV at tt (14.8 mV at 2 mV, ss_cold, is the worst).
+       A linear 170 Hz high-pass alone is 3.0, 6.0 and 9.0 mV under rest at
+       tt, so the 5 mV aim at 2 mV cannot be met at this corner frequency,
+       and the 5 % aim is still missed (design notes, ``channel_train``).
      - ``large_signal`` at every corner; the pseudo-resistor still to come
        (``review-R22``)
    * - R23
@@ -346,10 +348,11 @@ is listed in ``signoff/pending`` under its own key.
        ``channel_typical`` is open. ``channel`` prints the undershoot after
        800 uV and the time it holds ``amp_out`` under the threshold, for the
        datasheet. The undershoot is about twice that of a linear high-pass,
-       which points at R22. A tracking pseudo-resistor (attempt 2) met the
-       row at 0.076, but it moves the mismatch draws so that one of the 20
-       seeds of ``psrr`` finds no LFP-mode operating point, a weakness that
-       the committed circuit also has at other seeds (B1).
+       which points at R22. Fixed by the tracking pseudo-resistor on the
+       feedback path with its wells moved (attempts 2 and 3, design notes):
+       the 400 uV spike starts its own event and ``channel_typical`` gives
+       0.078 at tt (``signoff sim``, schematic amplifier, extracted
+       detectors).
      - ``channel_train`` at tt; ``channel`` at every corner
        (``undershoot_800_mv``, ``masked_800_ms``)
    * - R24
@@ -431,17 +434,20 @@ listed in ``signoff/pending`` under its own key.
      - Fix
      - Covered by
    * - B1
-     - The LFP-mode operating point of ``psrr`` has no converging method in
-       some mismatch seeds (committed circuit: seeds 24, 38 and 42 of 21 to
-       60; plain Newton gives NaN on ``iref``, gmin stepping fails near
-       0.01 S), and the transient fallback then reads 15 to 50 dB. Signoff's
-       seeds 1 to 20 converge; the tracking pseudo-resistor, which adds
-       devices ahead of the OTA, moved the draws so that seed 13 failed.
+     - The LFP-mode operating point of ``psrr`` had no converging method in
+       some mismatch seeds (seeds 24, 38 and 42 of 1 to 60 with one
+       pseudo-resistor per path; 13, 18, 42, 44 and 52 with the tracking
+       pseudo-resistor, so that one of signoff's 20 seeds failed); gmin
+       stepping failed near 0.01 S, and the transient fallback then read 15
+       to 50 dB.
      - blocks changes to the amplifier and bias bank
-     - Open. Nodesets, solver options, an ``iref`` clamp and a stacked LFP
-       mirror did not help (design notes).
-     - ``psrr`` LFP mismatch; a per-seed LFP operating point outside signoff
-       (``lfp-operating-point``)
+     - Fixed. The failures follow the input pseudo-resistor's p+ diffusion on
+       the input node facing a well elsewhere: with its well on the input
+       node, seeds 1 to 60 all converge (design notes). That well lifts the
+       inputs' level, and the input device is 0.15/55 um to keep the LFP
+       lower corner under 10 Hz at ff_hot.
+     - ``psrr`` LFP mismatch (20 seeds); a per-seed LFP operating point of
+       seeds 1 to 60 outside signoff
 
 Changes after the first landing
 -------------------------------
