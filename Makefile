@@ -10,7 +10,7 @@ LAYOUT := build/layout
 DETECTORS := peak_detector trough_detector
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout test signoff check channel crossings plots clean
+.PHONY: all logic layout test signoff check channel crossings powerup plots area clean
 
 all: logic layout
 
@@ -59,7 +59,7 @@ channel: all
 # Corner crossings outside the three signed-off corners, a record run outside CI
 CROSSINGS := ss_cold:temp=70 ff_hot:vdd=1.14,vddd=1.14 ff_hot:temp=0 ss_cold:vdd=1.32,vddd=1.32 \
 	ss_fastpassives: ff_slowpassives:
-CROSSING_BENCHES := ac_spike psrr detector_loop comparator
+CROSSING_BENCHES := ac_spike ac_lfp psrr detector_loop comparator
 
 crossings: all
 	@mkdir -p build/crossings
@@ -76,6 +76,35 @@ crossings: all
 				>> build/crossings/summary.txt || status=1; \
 		done; \
 	done; cat build/crossings/summary.txt; exit $$status
+
+# Power-up record at tt in both modes, outside CI
+# Each mode's rest level comes from an operating point first, because the
+# co-simulated deck runs one analysis, and the record's threshold sits 4 mV under it.
+POWERUP_MODES := spike:1 lfp:0
+POWERUP_RECORD := spike:0.3 lfp:0.6
+
+powerup: all
+	@mkdir -p build/powerup
+	@: > build/powerup/summary.txt
+	@status=0; for entry in $(POWERUP_MODES); do \
+		name=$${entry%%:*}; level=$${entry#*:}; \
+		record=$$(for r in $(POWERUP_RECORD); do [ "$${r%%:*}" = $$name ] && echo $${r#*:}; done); \
+		echo "powerup: $$name mode, rest level"; \
+		signoff sim benches/records.toml powerup_rest --corner tt --at spike_mode=$$level \
+			--out build/powerup/rest_$$name > build/powerup/rest_$$name.log 2>&1 || status=1; \
+		rest=$$(sed -n 's/^powerup_rest .*rest_v=\([0-9.e+-]*\).*/\1/p' build/powerup/rest_$$name.log); \
+		if [ -z "$$rest" ]; then echo "powerup: no rest level for $$name mode"; status=1; continue; fi; \
+		echo "powerup: $$name mode from 0 V, rest $$rest V, record $$record s"; \
+		signoff sim benches/records.toml powerup --corner tt --at spike_mode=$$level \
+			--at rest_level=$$rest --at record=$$record \
+			--out build/powerup/up_$$name > build/powerup/up_$$name.log 2>&1 || status=1; \
+		grep '^powerup ' build/powerup/up_$$name.log | sed "s|^|$$name: |" \
+			>> build/powerup/summary.txt || status=1; \
+	done; cat build/powerup/summary.txt; exit $$status
+
+# Area of the undrawn blocks from their capacitors and devices
+area:
+	$(PYTHON) -m baftrack.area circuits/*.sp -- lna bias_bank vref_gen comparator
 
 # Layout plots for the datasheet: doc/img/*_layout.png are this target's output
 plots: layout

@@ -24,7 +24,16 @@ meas ac flow_m when gdb=gtarget rise=1
 meas ac fhigh_m when gdb=gtarget fall=last
 meas ac g1k_m find gdb at=1e3
 meas ac ph1k_m find gph at=1e3
+
+* attenuation of slow waves against the midband, for review
+let g10_m = 1e30
+let g20_m = 1e30
+let g50_m = 1e30
+meas ac g10_m find gdb at=10
+meas ac g20_m find gdb at=20
+meas ac g50_m find gdb at=50
 let failed = (gmax_m eq 1e30) + (flow_m eq 1e30) + (fhigh_m eq 1e30) + (g1k_m eq 1e30) + (ph1k_m eq 1e30)
+let failed = failed + (g10_m eq 1e30) + (g20_m eq 1e30) + (g50_m eq 1e30)
 
 * 1 kHz gain with a 200 pF electrode on both inputs
 alter ce_sig 200p
@@ -43,7 +52,11 @@ else
   let gain_200p_db = real(g200_m)
   let rest_v = op1.rest_v
   let vref_v = op1.vref_v
+  let atten_10hz_db = ac1.gmax_m - ac1.g10_m
+  let atten_20hz_db = ac1.gmax_m - ac1.g20_m
+  let atten_50hz_db = ac1.gmax_m - ac1.g50_m
   print rest_v vref_v gain_db f_low_hz f_high_hz phase_deg gain_max_db gain_200p_db
+  print atten_10hz_db atten_20hz_db atten_50hz_db
 end
 .endc
 .end

@@ -4,9 +4,12 @@
 .include circuits/channel.sp
 
 * supplies and reference current
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdda iref 100n
+* They ramp from supply_start and iref_start to their values in 100 us, which is
+* flat unless a deck starts them lower (power-up record).
+.param supply_start=1 iref_start=100n
+vdda vdda 0 pwl(0 {supply_start*vdd} 100u {vdd})
+vddd vddd 0 pwl(0 {supply_start*vddd} 100u {vddd})
+iref vdda iref pwl(0 {iref_start} 100u 100n)
 
 * test spike, 0.3 ms trough and 0.7 ms peak
 .func lobe(x, w) = (x > 0 && x < w) ? sin(3.14159265 * x / w) : 0
@@ -26,7 +29,8 @@ rct_ref r1 ref 10G
 * threshold starts at 0 V and reaches vset within 20 us, before reset is
 * released: with the comparator input pair on at t = 0 no method finds the
 * operating point of the channel.
-vset vset 0 {0.5*vdd - 0.004}
+.param thr_level={0.5*vdd - 0.004}
+vset vset 0 {thr_level}
 bthr vthr_src 0 v = v(vset) * min(time / 20u, 1)
 rthr vthr_src vthr 10k
 
@@ -37,9 +41,11 @@ rthr vthr_src vthr 10k
 * breakpoints and the bridge may then see the edge a long step late.
 vclk clk_src 0 pulse(0 {vddd} 10u 10n 10n 15.249u 30.518u)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 50u 0 50.01u {vddd})
+* A power-up record releases reset later, with release.
+.param release=50u spike_mode=1
+vrst rst_src 0 pwl(0 0 {release} 0 {release+10n} {vddd})
 rrst rst_src rst_n 1k
-vmode mode_src 0 {vddd}
+vmode mode_src 0 {spike_mode*vddd}
 rmode mode_src mode 1k
 vleak leak_src 0 0
 rleak0 leak_src leak0 1k

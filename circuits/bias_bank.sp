@@ -23,7 +23,7 @@ xn_troughb c_trough iref vss vss sg13_lv_nmos w=5u l=20u ng=10
 xn_trought ib_trough cg c_trough vss sg13_lv_nmos w=200u l=2u ng=10
 xn_boostb c_boost iref vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 xn_boostt iboost_trough cg c_boost vss sg13_lv_nmos w=20u l=2u ng=1
-* 0.5/100: 3 nA
+* 0.5/100: 3.4 nA at tt, 2.8 to 4.2 nA over corners
 xn_leakb c_leak iref vss vss sg13_lv_nmos w=0.5u l=100u ng=1
 xn_leakt ileak_trough cg c_leak vss sg13_lv_nmos w=6u l=2u ng=1
 
@@ -57,16 +57,18 @@ xp_bot vss vss mid mid sg13_lv_pmos w=0.3u l=20u ng=1
 * 640 fingers of 0.15/40: each finger is a copy of the feedback path's fixed device
 * (tracking_res xf), narrow width included, so the replica stays in weak inversion
 * and tracks it over corners. Its well sits on its source mid, as xf's sits on the
-* output side at rest.
+* output side at rest. mid sits 2 to 12 mV under vref, and amp_out rests 8 to
+* 46 mV above vdda/2, so xf has 19 to 51 mV more gate drive than a replica
+* finger (ss cold to ff hot), about 1.7 to 3 times its current.
 xp_rep ctl ctl mid mid sg13_lv_pmos w=96u l=40u ng=640
-* 0.5/50: 0.4 of a 10 nA unit, about 6 pA per finger; with the tracking device
-* beside it the feedback path gives a 150 to 290 Hz lower corner (ss cold to ff
-* hot). 0.5/40 gave 304 Hz at ff hot.
+* 0.5/50: 5.6 nA at tt (4.9 to 6.2 nA), about 9 pA per finger; with the tracking
+* device beside it the feedback path gives a 145 to 267 Hz lower corner (ss cold
+* to ff hot). 0.5/40 gave 304 Hz at ff hot.
 xn_ctlb c_ctl gbs vss vss sg13_lv_nmos w=0.5u l=50u ng=1
 xn_ctlt ctl cg c_ctl vss sg13_lv_nmos w=20u l=2u ng=1
 
 * pseudo-resistor bias, lfp mode
-* 0.15/1800: about 0.1 nA, a 5.6 to 9.0 Hz corner; at ff hot the input pair's gate
+* 0.15/1800: 0.16 nA at tt, a 5.1 to 9.3 Hz corner; at ff hot the input pair's gate
 * current through the pseudo-resistors sets most of it. Against 0.15/900 it took
 * the ff hot corner from 13.8 to 11.9 Hz with a 0.15/40 input device.
 xn_ctllb c_ctll gbl vss vss sg13_lv_nmos w=0.15u l=1800u ng=1

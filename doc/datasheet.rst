@@ -67,6 +67,41 @@ the feedback path had its tracking pseudo-resistor, the undershoot held
 ``amp_out`` under the threshold for 1.2 to 1.9 ms, and that event was lost
 (error ratio 3.30).
 
+Slow waves in spike mode
+------------------------
+
+The spike mode's first-order high-pass passes slow field potentials with this
+attenuation against the midband gain (``atten_10hz_db``, ``atten_20hz_db`` and
+``atten_50hz_db`` of ``ac_spike``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 Hz (dB)
+     - 20 Hz (dB)
+     - 50 Hz (dB)
+   * - tt
+     - 25.8
+     - 20.0
+     - 12.3
+   * - ss_cold
+     - 23.2
+     - 17.3
+     - 9.8
+   * - ff_hot
+     - 28.2
+     - 22.6
+     - 14.8
+
+A field potential of 0.5 mV at 20 Hz therefore reaches ``amp_out`` as about
+5.0 mV of amplitude at tt and 6.8 mV at ss_cold, which crosses a threshold
+4 mV under rest and starts an event with no spike in it. Set ``vthr`` further
+under rest than both the slow-wave amplitude that you expect and the
+undershoot after your largest spike (previous section). For 0.5 mV at 20 Hz
+and spikes up to 800 uV that is about 14 mV, which only a test spike of about
+240 uV or more crosses (estimated from the midband gain, not simulated).
+
 Large spikes
 ------------
 
@@ -138,6 +173,35 @@ Ports
      - supply
      - analog and digital supplies of the same range, common ground
 
+Leak codes
+----------
+
+With ``freeze`` high and the rectifiers off, ``leak1`` and ``leak0`` select a
+programmed decay of each hold toward the other rail. The designed rates are
+about 10, 100 and 1000 V/s. The measured rates (``leak_peak_v_per_s`` and
+``leak_trough_v_per_s`` of ``detect`` run at each code with ``--at
+leak_case=1,2,3``, extracted detectors, no mismatch) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Peak hold, V/s (ss_cold, tt, ff_hot)
+     - Trough hold, V/s (ss_cold, tt, ff_hot)
+   * - 1
+     - 13.0, 20.3, 36.0
+     - 5.6, 8.3, 17.4
+   * - 2
+     - 44.7, 68.1, 121
+     - 45.8, 67.6, 112
+   * - 3
+     - 462, 705, 1290
+     - 834, 786, 725
+
+Code 1 runs about twice as fast on the peak hold as on the trough hold, and
+codes 2 and 3 run at 0.45 to 1.3 times their designed rates over the corners;
+the cause of the spread was not traced.
+
 Bias currents
 -------------
 
@@ -156,7 +220,8 @@ Bias currents
      - 100 nA each
      - sunk from each detector's PMOS diode
    * - ``ileak_peak``, ``ileak_trough``
-     - 3 nA each
+     - 2.9 nA into the peak detector and 3.4 nA from the trough detector,
+       at tt
      - sourced into the peak detector, sunk from the trough detector
    * - ``iboost_peak``, ``iboost_trough``
      - 10 nA each
@@ -165,7 +230,7 @@ Bias currents
      - 100 nA
      - sourced into the comparator's NMOS diode
    * - ``ctl``
-     - 4 nA in spike mode, about 0.1 nA in LFP mode
+     - 5.6 nA in spike mode, 0.16 nA in LFP mode, at tt
      - through the pseudo-resistor replica, 640 devices of 0.15/40 um with
        their well on their source
    * - ``ctn``
@@ -213,9 +278,9 @@ Design values
 Power
 -----
 
-The channel draws 8.46 uW in spike mode at tt over one 800 uV spike and its
+The channel draws 8.76 uW in spike mode at tt over one 800 uV spike and its
 event (``power``, limit 12 uW). The analog supply, with the 100 nA reference,
-gives 8.42 uW (7.01 uA at 1.2 V) in the co-simulated channel. The sequencer's
+gives 8.71 uW (7.26 uA at 1.2 V) in the co-simulated channel. The sequencer's
 cells as transistors, clocked at 32.768 kHz and driven with the same crossings,
 give 0.044 uW (0.037 uA). The detectors are extracted and the other blocks are
 schematics.
@@ -251,8 +316,16 @@ with 1 nF.
 
 The reference is filtered at 54 to 313 Hz instead of the planned 5 Hz, which
 gives the 1 kHz supply rejection with a drop of at most 3.8 mV from the
-filter's own gate current. The settling time of the channel after power-up is
-not measured yet.
+filter's own gate current.
+
+After power-up (supplies from 0 in 100 us, reset released at 1.1 ms, tt,
+``make powerup``) ``amp_out`` is within 5 mV of its rest level after 251.5 ms in
+spike mode, and one event fires with no spike on the way. In LFP mode it is
+still 58.8 mV above rest 600 ms after power-up, and takes well over a second.
+Wait that long before you trust the events, or hold the sequencer in reset.
+The pseudo-resistors have no fast settle: driving them hard on leaves the
+inputs at ``vref`` instead of their own level, which takes as long again
+(design notes).
 
 The channel benches start from the converged operating point with the
 sequencer in reset. The comparator threshold ramps up from 0 V in the first

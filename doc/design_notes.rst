@@ -409,45 +409,56 @@ signed-off corners, with ``signoff sim ... --corner CORNER --at ...``, and
 writes ``build/crossings/summary.txt``. It runs ``benches/crossings.toml``,
 the channel's configuration with two more corners that set passives against
 transistors. Four crossings keep a signed-off corner's process and passives
-and change supply or temperature. Schematic figures from runs of the target:
+and change supply or temperature. Schematic figures from the run of the
+target on commit 31e627e (the circuit of the last clean-clone CI), with
+``ac_lfp`` run by hand at the same settings:
 
 =======================  ===========  ===========  ==========  ==========
 Bench and figure         ss, 70 C,    ff, 70 C,    ff, 0 C,    ss, 0 C,
                          1.14 V       1.14 V       1.32 V      1.32 V
 =======================  ===========  ===========  ==========  ==========
-``gain_spike``           40.07 dB     40.19 dB     40.22 dB    40.08 dB
-``f_low_spike``          141.6 Hz     152.4 Hz     166.1 Hz    150.2 Hz
-``f_high_spike``         10.92 kHz    12.37 kHz    14.90 kHz   12.79 kHz
-``psrr_spike``           46.3 dB      59.0 dB      56.1 dB     64.7 dB
-``psrr_lfp``             72.1 dB      60.1 dB      56.6 dB     68.3 dB
-``comparator_delay``     0.966 us     0.834 us     0.902 us    1.053 us
+``gain_spike``           40.07 dB     39.98 dB     40.01 dB    40.06 dB
+``f_low_spike``          123.5 Hz     294.4 Hz     310.4 Hz    157.6 Hz
+``f_high_spike``         10.84 kHz    12.38 kHz    14.94 kHz   12.71 kHz
+``f_low_lfp``            3.73 Hz      7.85 Hz      0.56 Hz     5.48 Hz
+``psrr_spike``           46.4 dB      57.9 dB      55.2 dB     63.5 dB
+``psrr_lfp``             69.8 dB      60.2 dB      56.5 dB     67.9 dB
+``comparator_delay``     1.079 us     0.900 us     0.969 us    1.177 us
 ``peak_phase_margin``    59.8 deg     51.8 deg     53.7 deg    46.9 deg
 ``trough_phase_margin``  63.7 deg     62.1 deg     64.9 deg    68.8 deg
 =======================  ===========  ===========  ==========  ==========
 
-The loop margins come from the extracted detectors (a later run of the target
-with the 4 pF holds), the other figures from the schematic. The two corners
-of passives against transistors, run with the same benches after the last
-clean-clone CI:
+The loop margins come from the extracted detectors, the other figures from the
+schematic. The two corners of passives against transistors, from the same run:
 
 =======================  ==========================  ==========================
 Bench and figure         ss, 0 C, 1.14 V, fast       ff, 70 C, 1.32 V, slow
                          passives                    passives
 =======================  ==========================  ==========================
-``gain_spike``           40.14 dB                    40.06 dB
-``f_low_spike``          232.2 Hz                    105.0 Hz
-``f_high_spike``         15.04 kHz                   10.61 kHz
-``psrr_spike``           67.8 dB                     58.8 dB
-``psrr_lfp``             75.2 dB                     59.0 dB
-``comparator_delay``     0.969 us                    0.892 us
+``gain_spike``           40.21 dB                    39.96 dB
+``f_low_spike``          176.2 Hz                    219.1 Hz
+``f_high_spike``         14.86 kHz                   10.71 kHz
+``f_low_lfp``            8.52 Hz                     7.62 Hz
+``psrr_spike``           65.8 dB                     58.0 dB
+``psrr_lfp``             71.8 dB                     59.1 dB
+``comparator_delay``     1.107 us                    0.972 us
 ``peak_phase_margin``    55.3 deg                    56.8 deg
 ``trough_phase_margin``  60.3 deg                    74.2 deg
 =======================  ==========================  ==========================
 
+Spike-mode lower corner at fast and cold
+   ``f_low_spike`` misses at ff, 0 C and 1.32 V (310 Hz against 300 Hz),
+   where the spike-mode replica current conducts most per finger and the
+   input pair's gate current least. The signed-off corners give 145 to
+   267 Hz. Not mended, and listed in ``signoff/pending``. The LFP corner of
+   0.56 Hz there comes from the same sweep and was not looked into further.
+
 Spike-mode supply rejection at slow and hot
-   ``psrr_spike`` misses at ss, 70 C and 1.14 V (46.3 dB against 50 dB).
-   There ``ctl``, the pseudo-resistor bias, carries half of the ``vdda``
-   ripple (-5.8 dB), because the replica's source sits on the mid-supply
+   ``psrr_spike`` misses at ss, 70 C and 1.14 V (46.4 dB against 50 dB; 46.3 dB
+   with one pseudo-resistor per path).
+   There ``ctl``, the pseudo-resistor bias, carried half of the ``vdda``
+   ripple (-5.8 dB, measured on the circuit with one pseudo-resistor per
+   path), because the replica's source sits on the mid-supply
    divider, and the amplifier's inverting input carries 18 dB more ripple
    than the non-inverting one. The ripple therefore enters through the
    pseudo-resistors, whose current is the input pair's gate current, largest
@@ -652,6 +663,35 @@ LFP-mode operating point lost in some mismatch seeds
    node, and the product converges in all of seeds 1 to 60 (per-seed LFP
    ``op`` outside signoff, 0.15/55 um input device). What the well costs is
    in the entry above.
+
+Power-up takes a quarter of a second
+   ``make powerup`` ramps both supplies and the reference current from 0 in
+   100 us and releases reset at 1.1 ms, with the sequencer co-simulated and
+   the threshold 4 mV under the rest level of the same corner and mode (tt).
+   In spike mode ``amp_out`` is within 5 mV of rest only after 251.5 ms; on
+   the way one event fires with no spike, and ``cross`` is high for 15.7 ms
+   in all. The input nodes start near 0 V and reach their level only through
+   the pseudo-resistors, the input one with its 113 pF. In LFP mode, where
+   they conduct about 35 times less, ``amp_out`` is still 58.8 mV above rest
+   at the end of the 600 ms record and falls by 0.52 mV in its last 10 ms,
+   so the LFP-mode power-up takes well over a second; no event fires there.
+   The record was not run longer, because the co-simulated clock holds the
+   step to a few microseconds (600 ms took about 50 minutes).
+
+Pseudo-resistors driven hard on do not settle the amplifier fast
+   A fast settle that pulls the pseudo-resistor bias ``ctl`` to ground in
+   reset was tried on the amplifier's own front end (the ``ac_spike`` deck at
+   tt, an ideal switch from ``ctl`` to ground until 1 ms, transient to
+   600 ms, run by hand, no sequencer). With the devices hard on, the inputs
+   sit at ``vref`` and ``amp_out`` at 0.598 V. After release the input
+   pseudo-resistor carries only the input pair's gate current, so the input
+   node, with its 113 pF, climbs back by the device's drop of about 37 mV at
+   that current's rate: ``amp_out`` was 0.599 V at 5 ms, 0.608 V at 100 ms
+   and 0.619 V at 300 ms against 0.622 V settled, and within 5 mV of it only
+   after 235 ms. Hard on therefore leaves the channel no faster than it comes
+   up from 0 V, and no fast settle is built; a settle would have to leave the
+   inputs at their own drops, or the input path would need a conductance
+   that does not set the inputs' level (``review-R27``).
 
 Mode change stops a transient at ``iref``
    A transient that switches ``mode`` from spike to LFP, with the mode

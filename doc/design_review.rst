@@ -393,17 +393,29 @@ is listed in ``signoff/pending`` under its own key.
        fires at 2.9 ms and ``cross`` then stays high. A mode change jumps
        ``amp_out`` by 212 mV.
      - start-up and mode change
-     - Open. Drive the pseudo-resistors hard on in reset and in the blanking
-       after a mode change, and record the power-up time.
-     - a power-up record outside CI, still to come (``review-R27``)
+     - Recorded, not fixed. ``make powerup`` (co-simulated, tt) gives
+       251.5 ms to within 5 mV in spike mode with one spurious event, and
+       58.8 mV off rest after 600 ms in LFP mode. Driving the
+       pseudo-resistors hard on was tried on the front end and left
+       ``amp_out`` 23 mV low, back within 5 mV only after 235 ms, because
+       the input node then rebuilds its own drop at the gate current's rate;
+       no fast settle is built. A mode-change transient still stops at node
+       ``iref`` (design notes).
+     - ``make powerup`` (``benches/records.toml``), outside CI
+       (``review-R27``)
    * - R28
      - In spike mode a 0.5 mV, 20 Hz field potential reaches ``amp_out`` as
        about 6 mV and fires an event at a threshold 4 mV under rest. Supply
        ripple of 20 mV at 100 kHz makes ``cross`` toggle.
      - low
-     - Open. The datasheet gives the slow-wave attenuation, the undershoot
-       and the threshold a user needs.
-     - datasheet; the ``ripple`` stretch row (``review-R28``)
+     - Fixed in the datasheet. ``ac_spike`` prints the spike mode's
+       attenuation at 10, 20 and 50 Hz (25.8, 20.0 and 12.3 dB at tt, 17.3 dB
+       at 20 Hz and ss_cold), ``channel`` the undershoot after 800 uV, and the
+       datasheet gives the threshold that both need. The comparator has no
+       input hysteresis, so supply ripple at 100 kHz still toggles
+       ``cross``.
+     - ``ac_spike`` (``atten_*_db``, printed for review); datasheet, "Slow
+       waves in spike mode"; the ``ripple`` stretch row
    * - R29
      - Co-simulated runs printed "Error: time reversal ... in Icarus Shim
        VPI" at a rising edge of ``cross``, with the analog time about 1 ns

@@ -33,45 +33,44 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 15e785a
+The figures come from the clean-clone run of `.ci/run` on commit 914b364
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
 beside the analog transistors, and `power` adds the supply of its cells as
-transistors. That run took 9.6 minutes on 8 cores and 55 minutes of CPU time
-(an earlier clean-clone run of the same benches, commit 795e7bf, took 7.3 and
-44 minutes and gave the same figures).
+transistors. That run took 11.3 minutes on 8 cores and 58 minutes of CPU time,
+with a `make crossings` record sharing the machine.
 `signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction and both loop
 rows on the extracted detectors), and `signoff/baftrack.toml` ended SIGNOFF OPEN
-with 23 of 30 rows met: every row that it did not meet is listed in
+with 24 of 30 rows met: every row that it did not meet is listed in
 `signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| gain_spike | 39 to 41 dB | 40.03 to 40.22 dB | all | met |
-| f_low_spike | at most 300 Hz | 190.3 Hz (128.4 Hz at ff_hot) | ss_cold | met |
-| f_high_spike | at least 7 kHz | 12.11 kHz | ff_hot | met |
-| f_low_lfp | at most 10 Hz | 9.18 Hz | ff_hot | met |
-| f_high_lfp | at least 150 Hz | 1.875 kHz | tt | met |
-| noise_spike | at most 9 uV | 7.82 uV | ff_hot | met |
-| psrr_spike | at least 50 dB | 57.3 dB | ff_hot | met |
-| psrr_spike_mismatch | at least 50 dB, 20 seeds | 62.0 dB | tt | met |
-| psrr_lfp | at least 50 dB | 57.4 dB | ff_hot | met |
-| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 64.5 dB | tt | met |
-| pt_150 | at most 1 | 0.302 (extracted detectors) | ff_hot | met |
+| gain_spike | 39 to 41 dB | 40.05 to 40.10 dB | all | met |
+| f_low_spike | at most 300 Hz | 266.9 Hz (144.6 Hz at ss_cold) | ff_hot | met |
+| f_high_spike | at least 7 kHz | 12.23 kHz | ff_hot | met |
+| f_low_lfp | at most 10 Hz | 9.28 Hz | ff_hot | met |
+| f_high_lfp | at least 150 Hz | 1.885 kHz | tt | met |
+| noise_spike | at most 9 uV | 7.81 uV | ff_hot | met |
+| psrr_spike | at least 50 dB | 56.5 dB | ff_hot | met |
+| psrr_spike_mismatch | at least 50 dB, 20 seeds | 60.8 dB | tt | met |
+| psrr_lfp | at least 50 dB | 57.5 dB | ff_hot | met |
+| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 64.3 dB | tt | met |
+| pt_150 | at most 1 | 0.349 (extracted detectors) | ff_hot | met |
 | pt_800 | at most 1 | 0.062 (extracted detectors) | ss_cold | met |
-| pt_150_mismatch | at most 1, 20 seeds | 0.846 (extracted detectors) | tt | met |
-| pt_800_mismatch | at most 1, 20 seeds | 0.432 (extracted detectors) | tt | met |
-| coupling | at most 3 mV | 1.23 mV (extracted detectors) | ff_hot | met |
-| range_low | at most 0.25 V | 0.155 V (extracted detectors) | ff_hot | met |
+| pt_150_mismatch | at most 1, 20 seeds | 0.939 (extracted detectors) | tt | met |
+| pt_800_mismatch | at most 1, 20 seeds | 0.435 (extracted detectors) | tt | met |
+| coupling | at most 3 mV | 1.26 mV (extracted detectors) | ff_hot | met |
+| range_low | at most 0.25 V | 0.156 V (extracted detectors) | ff_hot | met |
 | range_high | at least 0.89 V | 0.99 V (extracted detectors) | all | met |
 | comparator_delay | at most 20 us | 1.15 us | ss_cold | met |
-| power | at most 12 uW | 8.46 uW (8.42 uW analog, 0.044 uW logic) | tt | met |
-| channel_typical | at most 1 | 3.30 (second event masked by the first one's undershoot; first event 0.005) | tt | pending |
-| channel | at most 1 | 0.313 (0.185 at tt, 0.073 at ss_cold) | ff_hot | met |
-| lna_phase_margin | at least 45 deg | 90.3 deg | tt | met |
+| power | at most 12 uW | 8.76 uW (8.71 uW analog, 0.044 uW logic) | tt | met |
+| channel_typical | at most 1 | 0.078 (first event 0.004) | tt | met |
+| channel | at most 1 | 0.369 (0.189 at tt, 0.073 at ss_cold) | ff_hot | met |
+| lna_phase_margin | at least 45 deg | 90.2 deg | tt | met |
 | peak_phase_margin | at least 45 deg | 48.6 deg (extracted, at 10 nA) | ss_cold | met |
 | trough_phase_margin | at least 45 deg | 62.0 deg (extracted, at 10 nA) | ff_hot | met |
 | model_agreement | at most 5 % | not built | tt | pending |
@@ -80,25 +79,33 @@ with 23 of 30 rows met: every row that it did not meet is listed in
 | logic_setup_slack | at least 0 ns | not built | tt | pending |
 | logic_hold_slack | at least 0 ns | not built | tt | pending |
 | logic_route | 0 violations | not built | tt | pending |
-| ripple (stretch) | at most 2 mV | 6.70 mV (3.27 mV at best) | ss_cold | missed, gates nothing |
-| noise_lfp (stretch) | at most 5 uV | 6.69 uV | ff_hot | missed, gates nothing |
+| ripple (stretch) | at most 2 mV | 5.17 mV (3.98 mV at best) | tt | missed, gates nothing |
+| noise_lfp (stretch) | at most 5 uV | 6.70 uV | ff_hot | missed, gates nothing |
 
 The drawn detectors are 9,627 um2 (peak) and 8,429 um2 (trough), bounding
-boxes. The amplifier rests within 1 mV of `vdda/2` at every corner (`rest_v` of
-`ac_spike`), and every bench's operating point converges by gmin stepping
-without the transient fallback. Outside signoff's seeds that does not always
-hold: the LFP-mode operating point of `psrr` failed at 3 of 40 further
-mismatch seeds (design review, B1). The whole channel ran all three events of
-`channel` (150 uV, 800 uV and a narrow 400 uV spike) at every corner, with
-windows of 1.983 to 2.012 ms from crossing to `valid`, in 46 to 48 s a run; no run
-printed an ngspice error or a co-simulation time reversal. `channel_train` at
-tt (31 s) reads both of its events: the first gives 0.005, but the 400 uV spike
-arrives while the 800 uV spike's undershoot still holds `amp_out` under the
-threshold, so its event starts late and misses it (datasheet, "Masking after a
-large spike"). `power` took 356 s, most of it for the sequencer's cells as
-transistors. The design notes give the causes and the attempts. The planted
-fault (`tests/faults/half_feedback_cap.patch`, the feedback capacitor at half
-its area) is caught by `gain_spike`.
+boxes (plots in the datasheet, from `make plots`). The undrawn blocks hold
+176,113 um2 of capacitor plates and device gates (`make area`: amplifier
+154,333 um2, of which 149,058 um2 are its two input capacitors, bias bank
+7,587 um2, reference 13,400 um2, comparator 794 um2), so the channel needs at
+least 0.19 mm2 before wiring and spacing, without the sequencer's cells. `amp_out` rests 22 mV above
+`vdda/2` at tt, 8 mV at ss_cold and 46 mV at ff_hot (`rest_v` of `ac_spike`),
+because the input's pseudo-resistor drops more than the feedback path's under
+the input pair's gate current. Every bench's operating point converges by gmin
+stepping without the transient fallback, and so does the LFP-mode operating
+point of `psrr` in each of seeds 1 to 60 (outside signoff), since the input
+pseudo-resistor has its well on the input node (design review, B1). The whole
+channel ran all three events of `channel` (150 uV, 800 uV and a narrow 400 uV
+spike) at every corner, with windows of 1.988 to 2.013 ms from crossing to
+`valid`; no run printed an ngspice error or a co-simulation time reversal.
+`channel_train` at tt reads both of its events, and the 400 uV spike that
+follows the 800 uV spike by 2.26 ms starts its own event, because the feedback
+path's tracking pseudo-resistor shortens the undershoot after the large spike
+(datasheet, "Masking after a large spike"). `power` took 392 s, most of it for
+the sequencer's cells as transistors. The design notes give the causes and the
+attempts. The planted faults are caught: `tests/faults/half_feedback_cap.patch`
+(the feedback capacitor at half its area) by `gain_spike`, and
+`tests/faults/hold_via_missing.patch` (the via from the hold capacitor's top
+plate left out of the drawing) by LVS of both detectors.
 
 The review bench `large_signal` (schematic, `signoff sim signoff/baftrack.toml
 large_signal --corner C`) drives the amplifier with spikes of 1, 2 and 3 mV of
@@ -106,14 +113,15 @@ the test shape:
 
 | Corner | peak-to-trough / (100 x source), 1, 2, 3 mV | `amp_out` from rest 1 ms after, mV |
 |---|---|---|
-| tt | 0.920, 0.878, 0.845 | -7.5, -25.4, -53.6 |
-| ss_cold | 0.891, 0.849, 0.818 | -7.2, -25.3, -54.2 |
-| ff_hot | 0.943, 0.905, 0.873 | -7.2, -23.7, -49.8 |
+| tt | 0.934, 0.878, 0.796 | -3.8, -10.0, -15.7 |
+| ss_cold | 0.938, 0.890, 0.813 | -5.1, -14.8, -25.4 |
+| ff_hot | 0.911, 0.874, 0.827 | -3.1, -7.6, -12.0 |
 
-A linear high-pass at the same corner gives 0.968 and -3.0, -6.0 and -9.0 mV
-at tt (the same deck with both pseudo-resistors replaced by 0.94 GOhm, run by
-hand), so the pseudo-resistor's conduction at the output swing accounts for
-the rest (design review, R22).
+With a single pseudo-resistor on the feedback path it was 0.920, 0.878 and
+0.845, and -7.5, -25.4 and -53.6 mV, at tt. A linear high-pass of the same
+corner gives 0.968 and -3.0, -6.0 and -9.0 mV at tt (the earlier deck with both
+pseudo-resistors replaced by 0.94 GOhm, run by hand), so the aim of 5 % and
+5 mV up to 2 mV is still missed (design review, R22).
 
 ## Use
 
@@ -121,7 +129,8 @@ Two commands cover normal work:
 
 - `make channel` simulates the whole channel at typical on a short spike train
   (the `channel_train` bench) and prints each event with its time, held peak,
-  held trough and the amplifier's own peak-to-trough. It takes about 30 s.
+  held trough and the amplifier's own peak-to-trough. It took 56 s on a
+  loaded machine (one thread).
 - `make check` builds everything from source (the sequencer netlist), runs the
   Python tests and then `signoff run` on each configuration in `signoff/`.
 
@@ -134,7 +143,13 @@ co-simulated benches, and draws both detectors with `layout/detectors.py` into
 signed-off corners (slow and hot, fast and hot at low supply, fast and cold,
 slow and cold at high supply, and passives against transistors, from
 `benches/crossings.toml`) and writes `build/crossings/summary.txt`; its last
-results are in the design notes. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
+results are in the design notes. `make powerup` records the channel's power-up
+at tt in both modes (`benches/records.toml`, outside CI) and writes
+`build/powerup/summary.txt`. Its last run, on the circuit of 914b364, gave
+251.5 ms until `amp_out` is within 5 mV of rest in spike mode (one spurious
+event on the way), and 58.8 mV still to go after 600 ms in LFP mode, where the
+co-simulated record took about 50 minutes. `make plots` renders both drawn detectors into
+`doc/img/`, and `make area` counts the undrawn blocks' area. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
 runs one bench at one corner.
 
 ## Tools
