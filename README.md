@@ -33,15 +33,17 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 914b364
+The figures come from the clean-clone run of `.ci/run` on commit 550caa1
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
 beside the analog transistors, and `power` adds the supply of its cells as
-transistors. That run took 11.3 minutes on 8 cores and 58 minutes of CPU time,
-with a `make crossings` record sharing the machine.
+transistors. That run took 13.0 minutes on 8 cores and 67 minutes of CPU time,
+with other detector simulations sharing the machine (the run before it, on
+914b364 with the same circuits, took 11.3 and 58 minutes and gave the same
+figures).
 `signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction and both loop
 rows on the extracted detectors), and `signoff/baftrack.toml` ended SIGNOFF OPEN
 with 24 of 30 rows met: every row that it did not meet is listed in
@@ -100,7 +102,7 @@ spike) at every corner, with windows of 1.988 to 2.013 ms from crossing to
 `channel_train` at tt reads both of its events, and the 400 uV spike that
 follows the 800 uV spike by 2.26 ms starts its own event, because the feedback
 path's tracking pseudo-resistor shortens the undershoot after the large spike
-(datasheet, "Masking after a large spike"). `power` took 392 s, most of it for
+(datasheet, "Masking after a large spike"). `power` took 521 s, most of it for
 the sequencer's cells as transistors. The design notes give the causes and the
 attempts. The planted faults are caught: `tests/faults/half_feedback_cap.patch`
 (the feedback capacitor at half its area) by `gain_spike`, and
