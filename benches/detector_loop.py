@@ -14,6 +14,11 @@ CURRENTS = [("3 pA", "3p", 0, 0), ("30 pA", "30p", 0, 0), ("0.3 nA", "0.3n", 0, 
             ("1 nA", "1n", 0, 0), ("3 nA", "3n", 0, 0), ("10 nA", "10n", 0, 0),
             ("boost", "0", 1, 0), ("boost and leak code 3", "0", 1, 1)]
 SIDES = {"p": "peak", "t": "trough"}
+# Input levels: the low end of the range, mid-supply and 0.25 V below the corner's supply
+LOW_LEVEL = 0.25
+MID_LEVEL = 0.6
+HEADROOM = 0.25
+SUPPLY_RANGE = (1.0, 1.5)
 COLUMNS = ["frequency"] + [f"{part}_{name}_{side}" for side in SIDES
                            for name in ("output", "probe", "current") for part in ("re", "im")]
 
@@ -131,8 +136,42 @@ def worst(margins):
     return min(margins)
 
 
-def deck(header, netlist, folder):
-    text = [f"detector loop gain\n.include {header}\n.include {netlist}",
+def levels(supply):
+    """Return [(tag, name, volts)] of the input levels for the supply given as text.
+
+    The supply comes from the environment, so a missing or unreadable value raises
+    MeasurementError rather than leaving a level out.
+    """
+    if supply is None or not str(supply).strip():
+        raise MeasurementError("no supply voltage given (SIGNOFF_VDD)")
+    try:
+        vdd = float(supply)
+    except ValueError as error:
+        raise MeasurementError(f"supply voltage {supply!r} is not a number") from error
+    if not (math.isfinite(vdd) and SUPPLY_RANGE[0] <= vdd <= SUPPLY_RANGE[1]):
+        raise MeasurementError(f"supply voltage {supply!r} lies outside {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    high = round(vdd - HEADROOM, 6)
+    return [("mid", f"{MID_LEVEL:g} V", MID_LEVEL), ("low", f"{LOW_LEVEL:g} V", LOW_LEVEL),
+            ("high", f"{high:g} V", high)]
+
+
+def worst_point(points):
+    """Return the (level, current, margin) of a list of them with the smallest margin."""
+    if not points:
+        raise MeasurementError("no margins to compare")
+    for point in points:
+        if len(point) != 3 or not isinstance(point[2], (int, float)) or not math.isfinite(point[2]):
+            raise MeasurementError(f"margin point {point!r} is not (level, current, margin)")
+    lowest = worst([point[2] for point in points])
+    return next(point for point in points if point[2] == lowest)
+
+
+def record_path(folder, tag, index):
+    return folder / f"loop_{tag}_{index}.txt"
+
+
+def deck(header, netlist, folder, tag="mid", level=MID_LEVEL):
+    text = [f"detector loop gain at {level:.6g} V input\n.include {header}\n.include {netlist}",
             probe_copy(Path(netlist).read_text(), "peak_detector"),
             probe_copy(Path(netlist).read_text(), "trough_detector"),
             """
@@ -145,10 +184,9 @@ iboost_peak vdda iboost_p 10n
 ib_trough ib_t 0 100n
 ileak_trough ileak_t 0 3n
 iboost_trough iboost_t 0 10n
-
-* input at mid-supply, digital controls through 10k
-vin in_src 0 dc 0.6
-rin in_src in 10k
+""",
+            f"* input level, digital controls through 10k\nvin in_src 0 dc {level:.6g}",
+            """rin in_src in 10k
 vboost boost_src 0 0
 rboost boost_src boost 10k
 vleak0 leak0_src 0 0
@@ -199,8 +237,8 @@ set high = $&vddd_value
             text.append(f"alter vboost dc = {'$high' if boost else '0'}")
             boost_now = boost
         if leak != leak_now:
-            level = "$high" if leak else "0"
-            text.append(f"alter vleak0 dc = {level}\nalter vleak1 dc = {level}")
+            code = "$high" if leak else "0"
+            text.append(f"alter vleak0 dc = {code}\nalter vleak1 dc = {code}")
             leak_now = leak
         text.append(f"alter iset_peak dc = {current}\nalter iset_trough dc = {current}")
         # voltage injection, then current injection
@@ -217,35 +255,66 @@ set high = $&vddd_value
                         f"let probe_{side} = {voltage}.v(gate_rect_{side})\n"
                         f"let current_{side} = -i(vinj_{side})")
             vectors += [f"output_{side}", f"probe_{side}", f"current_{side}"]
-        text.append(f"wrdata {folder / f'loop_{index}.txt'} {' '.join(vectors)}")
+        text.append(f"wrdata {record_path(folder, tag, index)} {' '.join(vectors)}")
     text.append(".endc\n.end\n")
     return "\n".join(text)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / "detector_loop.sp"
+def simulate(header, netlist, folder, tag, level):
+    """Write and run the deck of one input level; exit on a failed simulation."""
+    path = folder / f"detector_loop_{tag}.sp"
     for index in range(len(CURRENTS)):
-        (folder / f"loop_{index}.txt").unlink(missing_ok=True)
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder))
+        record_path(folder, tag, index).unlink(missing_ok=True)
+    path.write_text(deck(header, netlist, folder, tag, level))
     print(f"detector_loop: running {path}")
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "detector_loop.log").write_text(run.stdout + run.stderr)
+    log = folder / f"detector_loop_{tag}.log"
+    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", run.stdout + run.stderr, re.M):
-        sys.exit(f"detector_loop: simulation failed, see {folder / 'detector_loop.log'}")
-    margins = {side: [] for side in SIDES}
-    for index, (name, *_) in enumerate(CURRENTS):
-        try:
-            result = measure(folder / f"loop_{index}.txt")
-        except MeasurementError as error:
-            sys.exit(f"detector_loop: {error}")
-        for side, (crossing, margin) in result.items():
-            if crossing == 0:
-                print(f"note: no unity-gain crossing on the {SIDES[side]} loop at {name}, scored as 0 deg")
-            print(f"detector_loop: {SIDES[side]} at {name}: crossing {crossing:.4g} Hz, margin {margin:.4g} deg")
-            margins[side].append(margin)
-    print(f"peak_pm_deg = {worst(margins['p']):.4g}")
-    print(f"trough_pm_deg = {worst(margins['t']):.4g}")
+        sys.exit(f"detector_loop: simulation at {level:g} V failed, see {log}")
+
+
+def collect(folder, sweep):
+    """Return {side: [(level, current, margin)]} from the records of every level and current.
+
+    A record that is missing or cannot be read raises MeasurementError; a loop without a
+    unity-gain crossing is scored as 0 deg.
+    """
+    points = {side: [] for side in SIDES}
+    for tag, level, _ in sweep:
+        for index, (current, *_) in enumerate(CURRENTS):
+            result = measure(record_path(folder, tag, index))
+            for side, (crossing, margin) in result.items():
+                if crossing == 0:
+                    print(f"note: no unity-gain crossing on the {SIDES[side]} loop at {level} and {current}, "
+                          "scored as 0 deg")
+                print(f"detector_loop: {SIDES[side]} at {level}, {current}: crossing {crossing:.4g} Hz, "
+                      f"margin {margin:.4g} deg")
+                points[side].append((level, current, margin))
+    return points
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        sweep = levels(os.environ.get("SIGNOFF_VDD"))
+    except MeasurementError as error:
+        sys.exit(f"detector_loop: {error}")
+
+    # Run each level from its own operating point
+    for tag, _, volts in sweep:
+        simulate(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, tag, volts)
+
+    # Score the worst point of each loop over level and current
+    try:
+        points = collect(folder, sweep)
+        worst_of = {side: worst_point(points[side]) for side in SIDES}
+    except MeasurementError as error:
+        sys.exit(f"detector_loop: {error}")
+    for side, (level, current, margin) in worst_of.items():
+        print(f"detector_loop: worst {SIDES[side]} point at {level}, {current}: {margin:.4g} deg")
+    print(f"peak_pm_deg = {worst_of['p'][2]:.4g}")
+    print(f"trough_pm_deg = {worst_of['t'][2]:.4g}")
 
 
 if __name__ == "__main__":

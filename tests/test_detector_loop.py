@@ -132,3 +132,71 @@ def test_falling_frequencies_fail():
     print("phase margin: frequencies that do not rise must fail")
     with pytest.raises(detector_loop.MeasurementError):
         detector_loop.phase_margin(FREQUENCY[::-1], integrator_with_pole(1e5, 1e5))
+
+
+def test_levels_follow_the_supply():
+    print("levels: 0.25 V, 0.6 V and 0.25 V below the supply")
+    assert [volts for *_, volts in detector_loop.levels("1.14")] == pytest.approx([0.6, 0.25, 0.89])
+    assert [volts for *_, volts in detector_loop.levels(" 1.32\n")] == pytest.approx([0.6, 0.25, 1.07])
+    tags = [tag for tag, *_ in detector_loop.levels("1.2")]
+    assert len(set(tags)) == 3
+
+
+@pytest.mark.parametrize("supply", [None, "", "  ", "1.2 V", "one", "nan", "inf", "-1.2", "12", "0.7"])
+def test_missing_or_garbled_supply_fails(supply):
+    print(f"levels: supply {supply!r} must fail")
+    with pytest.raises(detector_loop.MeasurementError):
+        detector_loop.levels(supply)
+
+
+def test_worst_point_over_level_and_current():
+    print("worst point: the smallest margin over level and current, in either order")
+    points = [("0.6 V", "10 nA", 56.2), ("0.25 V", "10 nA", 30.8), ("0.89 V", "3 pA", 48.1)]
+    assert detector_loop.worst_point(points) == ("0.25 V", "10 nA", 30.8)
+    assert detector_loop.worst_point(points[::-1]) == ("0.25 V", "10 nA", 30.8)
+    pair = [("0.25 V", "3 pA", 61.0), ("0.89 V", "3 pA", 47.5)]
+    assert detector_loop.worst_point(pair) == ("0.89 V", "3 pA", 47.5)
+    assert detector_loop.worst_point(pair[::-1]) == ("0.89 V", "3 pA", 47.5)
+
+
+@pytest.mark.parametrize("points", [[], [("0.25 V", "3 pA", float("nan"))], [("0.25 V", "3 pA")],
+                                    [("0.25 V", "3 pA", "48")]])
+def test_worst_point_of_bad_points_fails(points):
+    print(f"worst point: {points!r} must fail")
+    with pytest.raises(detector_loop.MeasurementError):
+        detector_loop.worst_point(points)
+
+
+def test_missing_crossing_at_one_level_fails_the_figure(tmp_path):
+    print("collect: a loop with no crossing at one level sets the worst to 0 deg")
+    sweep = detector_loop.levels("1.32")
+    for tag, *_ in sweep:
+        for index in range(len(detector_loop.CURRENTS)):
+            gain_t = integrator_with_pole(1e5, 1e5)
+            if tag == "high" and index == 0:
+                gain_t = 0.5 * integrator_with_pole(1e-3, 1e5)
+            write_record(detector_loop.record_path(tmp_path, tag, index), integrator_with_pole(1e4, 1e6), gain_t)
+    points = detector_loop.collect(tmp_path, sweep)
+    assert len(points["t"]) == len(sweep) * len(detector_loop.CURRENTS)
+    assert detector_loop.worst_point(points["t"]) == ("1.07 V", "3 pA", 0.0)
+    assert detector_loop.worst_point(points["p"])[2] > 80
+
+
+def test_missing_level_record_fails(tmp_path):
+    print("collect: a level whose records are missing must fail")
+    sweep = detector_loop.levels("1.2")
+    for tag, *_ in sweep[:2]:
+        for index in range(len(detector_loop.CURRENTS)):
+            write_record(detector_loop.record_path(tmp_path, tag, index), integrator_with_pole(1e5, 1e5),
+                         integrator_with_pole(1e5, 1e5))
+    with pytest.raises(detector_loop.MeasurementError, match="missing"):
+        detector_loop.collect(tmp_path, sweep)
+
+
+def test_main_without_supply_exits(monkeypatch, tmp_path):
+    print("main: no supply in the environment stops the bench before any run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        detector_loop.main()
+    assert stop.value.code not in (0, None)
