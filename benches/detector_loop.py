@@ -210,7 +210,7 @@ iinj_t 0 gate_t dc 0 ac 0
 iset_peak peak 0 dc 3p
 iset_trough vdda trough dc 3p
 
-* 1G from the input holds each dc point in the tracking state; it carries under 1 pA
+* 1G from the input holds each dc point in the tracking state; it carries a few pA at most
 rdc_peak in peak 1G
 rdc_trough in trough 1G
 

@@ -11,20 +11,27 @@ xmp_tailp tailp ib vdda vdda sg13_lv_pmos w=1u l=4u
 xmp_nbias nbias ib vdda vdda sg13_lv_pmos w=0.5u l=4u
 * 1/4: nmos bias diode at 50 nA
 xmn_nbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
-* 2/4: 100 nA tail of the nmos pair
-xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
+* 1.4/4: 70 nA tail of the nmos pair; near the top of the range this pair alone sets the loop
+* gain, and at 100 nA the 10 nA crossing at ss cold had 42.9 degrees
+xmn_tailn tailn nbias vss vss sg13_lv_nmos w=1.4u l=4u
 * 0.4/4: 20 nA tail of the guard follower
 xmn_gtail gtail nbias vss vss sg13_lv_nmos w=0.4u l=4u
 
 * input pairs, the rectifier drain on the left
-* 6/8: 48 um2 for offset. At 12/4 the overlap tunnelling to its drain near vdda sourced 4 pA
-* into the drain at ff hot and turned the rectifier off at 3 pA; at 4/12 the channel
-* tunnelling of the higher vgs sank 3.6 pA. 6/8 leaves under 1 pA.
-xmn_in1 pd drain tailn vss sg13_lv_nmos w=6u l=8u
-xmn_in2 px in tailn vss sg13_lv_nmos w=6u l=8u
-* 5/3: 15 um2 for offset, bulk at vdda to cut gate current on the drain
-xmp_in1 na drain tailp vdda sg13_lv_pmos w=5u l=3u
-xmp_in2 nb in tailp vdda sg13_lv_pmos w=5u l=3u
+* 12/4: 48 um2 for offset. A cascode holds its drain near the input level, so the overlap
+* tunnelling to the drain no longer swings with the level (at 6/8 with its drain near vdda it
+* sourced 5.9 pA into the rectifier drain at 0.25 V and ff hot); wide and short for a low vgs,
+* because the channel tunnelling of 6/8 sank 2.3 pA at 0.6 V
+xmn_in1 pdc drain tailn vss sg13_lv_nmos w=12u l=4u
+xmn_in2 pxc in tailn vss sg13_lv_nmos w=12u l=4u
+* 1/1: cascodes with their gates on the pmos tail, which sits a vsg above the input; at the top
+* of the range the tail rises to vdda and the cascodes go into triode on the diode loads
+xmn_cas1 pd tailp pdc vss sg13_lv_nmos w=1u l=1u
+xmn_cas2 px tailp pxc vss sg13_lv_nmos w=1u l=1u
+* 5/3: 15 um2 for offset, bulk on the tail: the lower vsg cuts the tunnelling into the drain
+* at 0.25 V (4.2 pA with the bulk at vdda at ff hot)
+xmp_in1 na drain tailp tailp sg13_lv_pmos w=5u l=3u
+xmp_in2 nb in tailp tailp sg13_lv_pmos w=5u l=3u
 
 * summing mirrors
 * 3/2: weak inversion for headroom at 0.89 V and ss cold; small, because the pole on pd sat
@@ -50,11 +57,13 @@ xmp_rup rmid gate vdda vdda sg13_lv_pmos w=0.15u l=10u
 xmp_rlo drain gate rmid vdda sg13_lv_pmos w=0.15u l=2u
 
 * rectifier guard
-* 0.45/10: gate and source on the guard, so it passes at most its own off current,
-* which is far above the off current of the pmos pair at every corner. At 0.15/10 the
-* drawn wiring on rmid cost the loop 35 degrees at 3 pA and ff hot; the larger standing
-* current keeps that node's pole clear of the crossing.
-xmn_lim rmid guard guard vss sg13_lv_nmos w=0.45u l=10u
+* two 0.45/50 in series, gates and source on the guard, so they pass at most their own off
+* current, still above the off current of the pmos pair. While the rectifier conducts, the
+* guard current also flows through the outer device, which raises the gain into rmid and
+* puts a pole-zero pair near the picoampere crossings: 0.45/10 passed 310 pA at 0.25 V and ff
+* hot and left 36 degrees at 3 pA.
+xmn_lim rmid guard limx vss sg13_lv_nmos w=0.45u l=50u
+xmn_lim2 limx guard guard vss sg13_lv_nmos w=0.45u l=50u
 
 * boost gain reduction
 * While boost is high the output is tied to a replica of the boosted rectifier gate.

@@ -5,8 +5,10 @@
 * bias mirrors from the 100 nA ib
 * 1/4: moderate inversion, reference diode
 xmp_ref ib ib vdda vdda sg13_lv_pmos w=1u l=4u
-* 1/4: 100 nA tail of the pmos pair
-xmp_tailp tailp ib vdda vdda sg13_lv_pmos w=1u l=4u
+* 0.25/4: 25 nA tail of the pmos pair; near the bottom of the range this pair alone sets the
+* loop gain, and at 100 nA the 10 nA crossing at ss cold reached the lag of the outer rectifier
+* device, whose drain the inner device then holds in triode (30.8 degrees)
+xmp_tailp tailp ib vdda vdda sg13_lv_pmos w=0.25u l=4u
 * 0.2/4: 20 nA tail of the guard follower
 xmp_gtail gtail ib vdda vdda sg13_lv_pmos w=0.2u l=4u
 * 0.5/4: 50 nA into the nmos bias diode
@@ -17,14 +19,22 @@ xmn_nbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
 xmn_tailn tailn nbias vss vss sg13_lv_nmos w=2u l=4u
 
 * input pairs, the rectifier drain on the left
-* 10/1.5: 15 um2 for offset, wide for a low vsg, bulk at vdda to cut gate current on the drain
-xmp_in1 nd drain tailp vdda sg13_lv_pmos w=10u l=1.5u
-xmp_in2 nx in tailp vdda sg13_lv_pmos w=10u l=1.5u
-* 6/8: 48 um2 for offset. At 4/12 the channel tunnelling of its higher vgs sank 3.2 pA from
-* the drain at ff hot, so the rectifier could not conduct 3 pA and the loop had no crossing;
-* 6/8 is the peak detector's balance of channel against drain-overlap tunnelling
-xmn_in1 pa drain tailn vss sg13_lv_nmos w=6u l=8u
-xmn_in2 pb in tailn vss sg13_lv_nmos w=6u l=8u
+* 5/3: 15 um2 for offset, bulk on the tail for a low vsg. A cascode holds its drain near the
+* input level; with the drain on the nmos diode (10/1.5) the overlap tunnelling sank 14 pA
+* from the rectifier drain at 1.07 V and ff hot, so the loop had no crossing at 3 pA
+xmp_in1 ndc drain tailp tailp sg13_lv_pmos w=5u l=3u
+xmp_in2 nxc in tailp tailp sg13_lv_pmos w=5u l=3u
+* 10/1: cascodes with their gates on the nmos tail, a vgs below the input, wide for a low vsg,
+* and in the tail's well, so the input devices keep 0.1 V or more at 0.25 V and ff hot
+xmp_cas1 nd tailn ndc tailp sg13_lv_pmos w=10u l=1u
+xmp_cas2 nx tailn nxc tailp sg13_lv_pmos w=10u l=1u
+* 9/5.4: 48 um2 for offset, wider than the 6/8 before for a lower vgs, because its channel
+* tunnelling sinks from the drain and grows with the level
+xmn_in1 pac drain tailn vss sg13_lv_nmos w=9u l=5.4u
+xmn_in2 pbc in tailn vss sg13_lv_nmos w=9u l=5.4u
+* 1/1: cascodes with their gates on the pmos tail, which keep the drains near the input level
+xmn_cas3 pa tailp pac vss sg13_lv_nmos w=1u l=1u
+xmn_cas4 pb tailp pbc vss sg13_lv_nmos w=1u l=1u
 
 * summing mirrors
 * 1/10: strong inversion, low gm for a small share of the offset

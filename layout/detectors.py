@@ -53,22 +53,22 @@ PLANS = {
             {"kind": "nmos", "devices": ["xmn_l1s3", "xmn_l1s4"]},
             {"kind": "nmos", "devices": ["xmn_l1s5", "xmn_l1s6"]},
             {"kind": "nmos", "devices": ["xmn_l2s1", "xmn_l2s2"]},
+            {"kind": "nmos", "devices": ["xmn_lim", "xmn_lim2"]},
             {"kind": "nmos", "devices": [
                 "xmn_l1en", "xmn_l2en", "xmn_l3en", "xmn_l3en2", "xmn_l3", "xmn_lref",
                 "xmn_lnor1", "xmn_lnor2", "xmn_leni", "xmn_bref", "xmn_bout", "xmn_ben",
                 "xmn_greplica", "xmn_nbias", "xmn_gtail", "xmn_gfb", "xmn_gin"]},
             {"kind": "resistor", "devices": ["xr_zero"]},
-            {"kind": "nmos", "finger": 3.0, "devices": [("pair", "xmn_in1", "xmn_in2"), "xmn_tailn"]},
+            {"kind": "nmos", "finger": 3.0, "devices": [("pair", "xmn_in1", "xmn_in2"), "xmn_cas1", "xmn_cas2", "xmn_tailn"]},
             {"kind": "nmos", "devices": [
-                "xmn_sink2", "xmn_lim", "xmn_fa2", "xmn_sink", "xmn_leak", "xmn_fb2", "xmn_sink1",
+                "xmn_sink2", "xmn_fa2", "xmn_sink", "xmn_leak", "xmn_fb2", "xmn_sink1",
                 "xmn_sguard", "xmn_lguard", "xmn_fb", "xmn_fa", "xmn_fzi", "xmn_bsi"]},
             {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
                 "xmp_load2", "xmp_freeze", "xmp_gsw", "xmp_rlo", "xmp_rup", "xmp_load", "xmp_fx2", "xmp_fx",
                 "xmp_sguard", "xmp_lguard", "xmp_greplica2", "xmp_greplica1", "xmp_fzi", "xmp_bsi",
                 "xmp_gld2", "xmp_gld", "xmp_l1off", "xmp_l2off", "xmp_l3off", "xmp_l3off2", "xmp_lnor1",
-                "xmp_lnor2", "xmp_leni"]},
-            {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
-                ("pair", "xmp_in1", "xmp_in2"), "xmp_tailp", "xmp_ref", "xmp_nbias"]},
+                "xmp_lnor2", "xmp_leni", "xmp_tailp", "xmp_ref", "xmp_nbias"]},
+            {"kind": "pmos", "bulk": "tailp", "finger": 4.0, "devices": [("pair", "xmp_in1", "xmp_in2")]},
         ],
         "capacitor": "xc_hold",
     },
@@ -83,7 +83,7 @@ PLANS = {
                 "xmp_tailp", "xmp_ref"]},
             {"kind": "pmos", "bulk": "gtail", "devices": ["xmp_gin", "xmp_gfb"]},
             {"kind": "resistor", "devices": ["xr_zero"]},
-            {"kind": "nmos", "finger": 4.0, "devices": [("pair", "xmn_in1", "xmn_in2")]},
+            {"kind": "nmos", "finger": 4.0, "devices": [("pair", "xmn_in1", "xmn_in2"), "xmn_cas3", "xmn_cas4"]},
             {"kind": "nmos", "devices": [
                 "xmn_load", "xmn_fx2", "xmn_fx", "xmn_nbias", "xmn_tailn", "xmn_greplica2",
                 "xmn_greplica1", "xmn_bsi", "xmn_l0i", "xmn_l1i", "xmn_lnor1", "xmn_lnor2", "xmn_leni"]},
@@ -91,8 +91,9 @@ PLANS = {
                 "xmn_load2", "xmn_freeze", "xmn_gsw", "xmn_lim", "xmn_clamp", "xmn_rlo", "xmn_shift",
                 "xmn_shiftbias", "xmn_rup", "xmn_sguard", "xmn_lguard", "xmn_gld2", "xmn_gld"]},
             {"kind": "pmos", "bulk": "vdda", "finger": 4.0, "devices": [
-                "xmp_fa2", "xmp_src2", "xmp_fa", "xmp_fb", "xmp_fb2", "xmp_src1",
-                ("pair", "xmp_in1", "xmp_in2")]},
+                "xmp_fa2", "xmp_src2", "xmp_fa", "xmp_fb", "xmp_fb2", "xmp_src1"]},
+            {"kind": "pmos", "bulk": "tailp", "finger": 4.0, "devices": [
+                ("pair", "xmp_in1", "xmp_in2"), "xmp_cas1", "xmp_cas2"]},
         ],
         "capacitor": "xc_hold",
     },
