@@ -334,6 +334,74 @@ Guard current
    it, fed from vdda, because a PMOS limiter fed from the guard collapses when
    the hold is below the PMOS threshold at ff_hot.
 
+Loop margin over the input range
+   ``detector_loop`` now runs each current at an input of 0.25 V, 0.6 V and
+   0.25 V below ``vdd`` and scores the worst point. On the extracted cells
+   (``signoff sim signoff/detectors.toml detector_loop`` at each corner) the
+   trough loop had 30.8 degrees at 0.25 V and 10 nA at ss_cold (48.1 at tt),
+   the peak loop had no crossing at 0.25 V and 3 pA at ff_hot, and the trough
+   loop none at 1.07 V and 3 pA at ff_hot.
+
+   Two causes. Below about 0.35 V only the trough's PMOS pair works, and the
+   inner rectifier device, its gate 0.37 V above the drain, sits in triode, so
+   ``rmid`` stays on the drain. At 0.6 V ``rmid`` follows the gate, and the
+   current into its capacitance cancels the lag of the 0.15/40 outer device
+   (25 degrees at 500 kHz at ss_cold). At 0.25 V that lag remains. The
+   missing crossings are gate tunnelling of the sensing devices. Their
+   drains sat at fixed potentials (the peak's NMOS drain near ``vdda``, the
+   trough's PMOS drain on an NMOS diode near 0.2 V), so the overlap current
+   swings with the level. With 3 pA drawn at ff_hot the net current into the
+   rectifier drain was +8.9, -0.6 and -14.2 pA (peak) and +11.2, -1.5 and
+   -16.6 pA (trough) at 0.25, 0.6 and 1.07 V. A tunnelling path to a fixed
+   node always has this slope, so sizing alone trades overlap against
+   channel tunnelling (the peak's NMOS pair at 2/24 gave -4.5 pA at 0.25 V
+   and -20 pA at 0.6 V).
+
+   The sensing devices' drains are now held near the input by cascodes: the
+   peak's NMOS pair (12/4) by 1/1 NMOS cascodes gated by ``tailp``, the
+   trough's PMOS pair (5/3) by 10/1 PMOS cascodes gated by ``tailn``, and the
+   trough's NMOS pair (9/5.4) by 1/1 cascodes gated by ``tailp``. Both PMOS
+   pairs, and the trough's cascodes, have their bulk on ``tailp``. The net
+   drain current at ff_hot is now +1.5, -1.9 and -10.7 pA (peak) and +2.5,
+   +0.1 and -3.2 pA (trough), and the rectifier conducts 4.2 pA (peak,
+   0.25 V) and 1.4 pA (trough, 1.07 V) with 3 pA drawn. These currents come
+   from the operating point of the ``detector_loop`` deck with a 0 V source
+   in each device terminal on the drain, run by hand.
+
+   With the leakage balanced, the peak had 36.1 degrees at 0.25 V and 3 pA at
+   ff_hot (crossing 4.5 kHz). The 0.45/10 guard limiter passes 310 pA there,
+   because its source on the guard has little body effect at 0.25 V, and all
+   of it flows through the outer rectifier device. The gain into ``rmid``
+   then has a pole at the inner device's picoampere transconductance and a
+   zero at the outer device's, around the crossing. A 0.45/50 limiter gave
+   44.9 degrees, two 0.45/50 in series 78.6 degrees (kept). The cost is at
+   ff_hot, where the outer device still passes tens of picoamperes after a
+   peak while the amplifier output creeps toward its soft upper rail. The
+   weaker limiter no longer drains that current, and the hold rises about
+   1.4 mV after the peak. ``detect`` at ff_hot gave ``pt_150`` 0.305 with
+   the 0.45/10 limiter, 0.470 with 0.45/50 and 0.560 with the kept one
+   (0.349 before this change), and ``pt_800`` 0.047, 0.093 and 0.116 (0.053
+   before). A follower shift on the outer device, as in the trough, would
+   cut that current. On the extracted netlist with a hand-added follower the
+   peak lost its crossing at 0.25 V and 3 pA at ff_hot and had 41.8 degrees
+   at 0.89 V and 10 nA at ss_cold, so it was not drawn.
+
+   Attempts, ``signoff sim`` of ``detector_loop`` on the extracted cells at
+   the three corners:
+
+   1. the cascodes and limiter above, tails unchanged: peak 42.9 degrees at
+      0.89 V and 10 nA at ss_cold, trough 44.7 at 0.25 V and 10 nA at ss_cold
+   2. and the peak's NMOS tail at 70 nA, the trough's PMOS tail at 25 nA and
+      the trough's output load at 0.7/5.6: peak 48.1 degrees (1.07 V, 10 nA,
+      ff_hot), trough 50.4 (0.25 V, 10 nA, ss_cold), but ``pt_150_mismatch``
+      rose to 0.935 over the 20 seeds
+   3. the load back at 1/8 (kept): peak 48.1 degrees, trough 47.9, and
+      ``pt_150_mismatch`` 0.708, ``pt_800_mismatch`` 0.392
+
+   The lower tails lower the 10 nA crossing where one pair works alone. With
+   the wells on ``tailp``, the cascodes and the limiter row the cells grew to
+   10,266 um2 (peak) and 9,383 um2 (trough).
+
 Layout of the detectors
 -----------------------
 
