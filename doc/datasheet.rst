@@ -48,13 +48,13 @@ peak are lost. With the threshold 4 mV under rest, the 800 uV test spike gives:
      - ``amp_out`` under ``vthr`` after the spike ends (ms)
    * - tt
      - 10.1
-     - 0.84
+     - 0.83
    * - ss_cold
      - 8.8
      - 0.95
    * - ff_hot
      - 14.0
-     - 1.01
+     - 1.03
 
 These are ``undershoot_800_mv`` and ``masked_800_ms`` of the ``channel`` bench
 (amplifier schematic, detectors extracted). A spike that starts within about
@@ -62,10 +62,23 @@ These are ``undershoot_800_mv`` and ``masked_800_ms`` of the ``channel`` bench
 masked, which lies within the 2.17 ms dead time of the sequencer. A threshold
 deeper than the undershoot is not masked at all, and a smaller spike masks for
 a shorter time. In ``channel_train`` at tt a 400 uV spike 2.25 ms after the
-crossing of an 800 uV spike starts its own event (error ratio 0.078). Before
+crossing of an 800 uV spike starts its own event (error ratio 0.096). Before
 the feedback path had its tracking pseudo-resistor, the undershoot held
 ``amp_out`` under the threshold for 1.2 to 1.9 ms, and that event was lost
 (error ratio 3.30).
+
+Detector loops
+--------------
+
+Both detector loops keep at least 45 degrees of phase margin from 3 pA of
+rectifier current to boost, at inputs of 0.25 V, 0.6 V and 0.25 V below
+``vdd`` (``detector_loop``, extracted): the worst points are 48.1 degrees
+(peak, 10 nA at the top of the range, ff_hot) and 47.9 degrees (trough, 10 nA
+at 0.25 V, ss_cold). The sensing pairs' drains are cascoded to the input level,
+so their gate current into the rectifier drain stays within a few pA. At
+ff_hot the held peak rises about 1.4 mV after a peak, because the outer peak
+rectifier device still passes tens of picoamperes near the amplifier's upper
+swing (``pt_150`` 0.56 there).
 
 Slow waves in spike mode
 ------------------------
@@ -189,14 +202,14 @@ leak_case=1,2,3``, extracted detectors, no mismatch) are:
      - Peak hold, V/s (ss_cold, tt, ff_hot)
      - Trough hold, V/s (ss_cold, tt, ff_hot)
    * - 1
-     - 13.0, 20.3, 36.0
-     - 5.6, 8.3, 17.4
+     - 13.0, 20.3, 35.8
+     - 5.7, 8.4, 18.1
    * - 2
-     - 44.7, 68.1, 121
-     - 45.8, 67.6, 112
+     - 44.8, 68.3, 122
+     - 46.2, 68.2, 114
    * - 3
-     - 462, 705, 1290
-     - 834, 786, 725
+     - 467, 712, 1303
+     - 840, 792, 731
 
 Code 1 runs about twice as fast on the peak hold as on the trough hold, and
 codes 2 and 3 run at 0.45 to 1.3 times their designed rates over the corners;
@@ -278,9 +291,9 @@ Design values
 Power
 -----
 
-The channel draws 8.76 uW in spike mode at tt over one 800 uV spike and its
+The channel draws 8.62 uW in spike mode at tt over one 800 uV spike and its
 event (``power``, limit 12 uW). The analog supply, with the 100 nA reference,
-gives 8.71 uW (7.26 uA at 1.2 V) in the co-simulated channel. The sequencer's
+gives 8.57 uW (7.14 uA at 1.2 V) in the co-simulated channel. The sequencer's
 cells as transistors, clocked at 32.768 kHz and driven with the same crossings,
 give 0.044 uW (0.037 uA). The detectors are extracted and the other blocks are
 schematics.
@@ -290,9 +303,9 @@ Layout
 
 ``layout/detectors.py`` draws both detectors with the kit's PCells. Both pass
 the kit's KLayout DRC and LVS against their subcircuits (``signoff run
-signoff/detectors.toml``). The peak detector is 104.3 x 92.3 um (9,627 um2)
-and the trough detector 102.9 x 81.9 um (8,429 um2), bounding boxes, about
-3.5 times the plan's 2,500 um2 each. The plots below are drawn by ``make
+signoff/detectors.toml``). The peak detector is 104.3 x 98.4 um (10,266 um2)
+and the trough detector 102.9 x 91.2 um (9,383 um2), bounding boxes, about
+4 times the plan's 2,500 um2 each. The plots below are drawn by ``make
 plots`` (``layout/plot.py``) from those layouts, with the kit's layer colours;
 the hold capacitor lies over the upper rows.
 

@@ -315,10 +315,17 @@ is listed in ``signoff/pending`` under its own key.
        unity-gain crossing at 3 pA at ff_hot. At 0.89 V the trough loop has
        no crossing at 3 pA at ff_hot.
      - blocks ``peak_phase_margin``, ``trough_phase_margin`` over the range
-     - Open. Sweep the input level as well as the current, recompensate the
-       trough loop and balance the drain leakage at both ends.
-     - ``detector_loop`` over level and current, still to come
-       (``review-R21``)
+     - Fixed. ``detector_loop`` runs 0.25 V, 0.6 V and 0.25 V below ``vdd``
+       at each current and scores the worst point; a point without a
+       crossing fails. The sensing pairs' drains are cascoded to the input
+       level, the PMOS pairs' wells sit on their tail, the tails are 70 nA
+       (peak NMOS) and 25 nA (trough PMOS), and the peak guard limiter is two
+       0.45/50 um devices. Worst margins 48.1 deg (peak, 10 nA, top of the
+       range, ff_hot) and 47.9 deg (trough, 10 nA, 0.25 V, ss_cold), every
+       3 pA point crossing. Cost: ``pt_150`` at ff_hot rose from 0.35 to
+       0.56 (design notes).
+     - ``detector_loop`` at every corner over level and current (extracted);
+       ``detect``, ``range``, ``coupling``
    * - R22
      - No bench drives the amplifier beyond 800 uV. A 3 mV spike at ss_cold
        gives 0.82 of the linear peak-to-trough and leaves ``amp_out`` 59 mV

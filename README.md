@@ -33,17 +33,14 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 550caa1
+The figures come from the clean-clone run of `.ci/run` on commit 425dc2d
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
 beside the analog transistors, and `power` adds the supply of its cells as
-transistors. That run took 13.0 minutes on 8 cores and 67 minutes of CPU time,
-with other detector simulations sharing the machine (the run before it, on
-914b364 with the same circuits, took 11.3 and 58 minutes and gave the same
-figures).
+transistors. That run took 12.0 minutes on 8 cores and 66 minutes of CPU time.
 `signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction and both loop
 rows on the extracted detectors), and `signoff/baftrack.toml` ended SIGNOFF OPEN
 with 24 of 30 rows met: every row that it did not meet is listed in
@@ -52,44 +49,44 @@ with 24 of 30 rows met: every row that it did not meet is listed in
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | gain_spike | 39 to 41 dB | 40.05 to 40.10 dB | all | met |
-| f_low_spike | at most 300 Hz | 266.9 Hz (144.6 Hz at ss_cold) | ff_hot | met |
-| f_high_spike | at least 7 kHz | 12.23 kHz | ff_hot | met |
-| f_low_lfp | at most 10 Hz | 9.28 Hz | ff_hot | met |
-| f_high_lfp | at least 150 Hz | 1.885 kHz | tt | met |
+| f_low_spike | at most 300 Hz | 267.0 Hz (144.5 Hz at ss_cold) | ff_hot | met |
+| f_high_spike | at least 7 kHz | 12.40 kHz | ff_hot | met |
+| f_low_lfp | at most 10 Hz | 9.33 Hz | ff_hot | met |
+| f_high_lfp | at least 150 Hz | 1.913 kHz | tt | met |
 | noise_spike | at most 9 uV | 7.81 uV | ff_hot | met |
-| psrr_spike | at least 50 dB | 56.5 dB | ff_hot | met |
-| psrr_spike_mismatch | at least 50 dB, 20 seeds | 60.8 dB | tt | met |
-| psrr_lfp | at least 50 dB | 57.5 dB | ff_hot | met |
-| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 64.3 dB | tt | met |
-| pt_150 | at most 1 | 0.349 (extracted detectors) | ff_hot | met |
-| pt_800 | at most 1 | 0.062 (extracted detectors) | ss_cold | met |
-| pt_150_mismatch | at most 1, 20 seeds | 0.939 (extracted detectors) | tt | met |
-| pt_800_mismatch | at most 1, 20 seeds | 0.435 (extracted detectors) | tt | met |
-| coupling | at most 3 mV | 1.26 mV (extracted detectors) | ff_hot | met |
+| psrr_spike | at least 50 dB | 56.4 dB | ff_hot | met |
+| psrr_spike_mismatch | at least 50 dB, 20 seeds | 60.7 dB | tt | met |
+| psrr_lfp | at least 50 dB | 57.1 dB | ff_hot | met |
+| psrr_lfp_mismatch | at least 50 dB, 20 seeds | 63.5 dB | tt | met |
+| pt_150 | at most 1 | 0.560 (extracted detectors) | ff_hot | met |
+| pt_800 | at most 1 | 0.116 (extracted detectors) | ff_hot | met |
+| pt_150_mismatch | at most 1, 20 seeds | 0.708 (extracted detectors) | tt | met |
+| pt_800_mismatch | at most 1, 20 seeds | 0.392 (extracted detectors) | tt | met |
+| coupling | at most 3 mV | 0.744 mV (extracted detectors) | ff_hot | met |
 | range_low | at most 0.25 V | 0.156 V (extracted detectors) | ff_hot | met |
-| range_high | at least 0.89 V | 0.99 V (extracted detectors) | all | met |
+| range_high | at least 0.89 V | 0.98 V (extracted detectors) | ss_cold | met |
 | comparator_delay | at most 20 us | 1.15 us | ss_cold | met |
-| power | at most 12 uW | 8.76 uW (8.71 uW analog, 0.044 uW logic) | tt | met |
-| channel_typical | at most 1 | 0.078 (first event 0.004) | tt | met |
-| channel | at most 1 | 0.369 (0.189 at tt, 0.073 at ss_cold) | ff_hot | met |
+| power | at most 12 uW | 8.62 uW (8.57 uW analog, 0.044 uW logic) | tt | met |
+| channel_typical | at most 1 | 0.096 (first event 0.016) | tt | met |
+| channel | at most 1 | 0.590 (0.217 at tt, 0.118 at ss_cold) | ff_hot | met |
 | lna_phase_margin | at least 45 deg | 90.2 deg | tt | met |
-| peak_phase_margin | at least 45 deg | 48.6 deg (extracted, at 10 nA) | ss_cold | met |
-| trough_phase_margin | at least 45 deg | 62.0 deg (extracted, at 10 nA) | ff_hot | met |
+| peak_phase_margin | at least 45 deg | 48.1 deg (extracted, 10 nA, top of the range) | ff_hot | met |
+| trough_phase_margin | at least 45 deg | 47.9 deg (extracted, 10 nA, 0.25 V) | ss_cold | met |
 | model_agreement | at most 5 % | not built | tt | pending |
 | logic_bench | 0 failures | not built | tt | pending |
 | logic_reset | 0 unknowns | not built | tt | pending |
 | logic_setup_slack | at least 0 ns | not built | tt | pending |
 | logic_hold_slack | at least 0 ns | not built | tt | pending |
 | logic_route | 0 violations | not built | tt | pending |
-| ripple (stretch) | at most 2 mV | 5.17 mV (3.98 mV at best) | tt | missed, gates nothing |
+| ripple (stretch) | at most 2 mV | 4.90 mV | tt | missed, gates nothing |
 | noise_lfp (stretch) | at most 5 uV | 6.70 uV | ff_hot | missed, gates nothing |
 
-The drawn detectors are 9,627 um2 (peak) and 8,429 um2 (trough), bounding
+The drawn detectors are 10,266 um2 (peak) and 9,383 um2 (trough), bounding
 boxes (plots in the datasheet, from `make plots`). The undrawn blocks hold
 176,113 um2 of capacitor plates and device gates (`make area`: amplifier
 154,333 um2, of which 149,058 um2 are its two input capacitors, bias bank
 7,587 um2, reference 13,400 um2, comparator 794 um2), so the channel needs at
-least 0.19 mm2 before wiring and spacing, without the sequencer's cells. `amp_out` rests 22 mV above
+least 0.20 mm2 before wiring and spacing, without the sequencer's cells. `amp_out` rests 22 mV above
 `vdda/2` at tt, 8 mV at ss_cold and 46 mV at ff_hot (`rest_v` of `ac_spike`),
 because the input's pseudo-resistor drops more than the feedback path's under
 the input pair's gate current. Every bench's operating point converges by gmin
@@ -97,12 +94,12 @@ stepping without the transient fallback, and so does the LFP-mode operating
 point of `psrr` in each of seeds 1 to 60 (outside signoff), since the input
 pseudo-resistor has its well on the input node (design review, B1). The whole
 channel ran all three events of `channel` (150 uV, 800 uV and a narrow 400 uV
-spike) at every corner, with windows of 1.988 to 2.013 ms from crossing to
+spike) at every corner, with windows of about 1.99 to 2.01 ms from crossing to
 `valid`; no run printed an ngspice error or a co-simulation time reversal.
 `channel_train` at tt reads both of its events, and the 400 uV spike that
 follows the 800 uV spike by 2.26 ms starts its own event, because the feedback
 path's tracking pseudo-resistor shortens the undershoot after the large spike
-(datasheet, "Masking after a large spike"). `power` took 521 s, most of it for
+(datasheet, "Masking after a large spike"). `power` took 402 s, most of it for
 the sequencer's cells as transistors. The design notes give the causes and the
 attempts. The planted faults are caught: `tests/faults/half_feedback_cap.patch`
 (the feedback capacitor at half its area) by `gain_spike`, and
