@@ -382,8 +382,10 @@ is listed in ``signoff/pending`` under its own key.
        20 V/s (peak) and 8.4 V/s (trough) against 10 V/s designed. The LFP
        lower corner is 9.69 Hz at ff, 70 C and 1.14 V.
      - low
-     - Open. Correct the comments or sizes, and give each code's measured
-       rate in the datasheet.
+     - Fixed. The bias bank's comments give the simulated currents and the
+       replica's drive against the feedback devices, and the datasheet gives
+       each code's measured rate for both holds at every corner (code 1 at
+       tt: 20.3 V/s peak, 8.4 V/s trough).
      - ``detect`` at each code; ``make crossings`` (``review-R25``)
    * - R26
      - A window counted in whole periods of the 30.518 us clock from an
