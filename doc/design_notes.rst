@@ -478,7 +478,8 @@ writes ``build/crossings/summary.txt``. It runs ``benches/crossings.toml``,
 the channel's configuration with two more corners that set passives against
 transistors. Four crossings keep a signed-off corner's process and passives
 and change supply or temperature. Schematic figures from the run of the
-target on commit 31e627e (the circuit of the last clean-clone CI), with
+target on commit 31e627e (the amplifier of the last clean-clone CI, the
+detectors before their repair over the input range), with
 ``ac_lfp`` run by hand at the same settings:
 
 =======================  ===========  ===========  ==========  ==========
