@@ -9,10 +9,10 @@
 * moves no more charge than its negative lobe, and amp_out returns to rest
 * after a large spike within the high-pass time constant. In lfp mode ctn is at
 * vdda and xt is off.
-* 0.15/40: a pseudo_res finger, so in lfp mode both inputs' paths match; a
-* 0.15/80 device could not carry the input pair's gate current there
+* 0.15/40: one finger of the bias bank's replica, well on b like the replica's on its
+* source; a 0.15/80 device could not carry the input pair's gate current in lfp mode
 xf a ctl b b sg13_lv_pmos w=0.15u l=40u ng=1
-* 0.15/40: a pseudo_res finger, its well on b like xf's and pseudo_res's
+* 0.15/40: a replica finger, its well on b like xf's
 xt a ctn b b sg13_lv_pmos w=0.15u l=40u ng=1
 * eight 0.6/2 fingers: the gate shifter, a diode from b carrying the bias bank's
 * ctn current. Twice the bias bank's xp_trk at the same current, so ctn sits the

@@ -689,6 +689,11 @@ Second event of ``channel_train`` masked
    same circuit with a 0.15/60 um input device met every built row
    (LFP corner 8.77 Hz and spike corner 287 Hz at ff_hot); 0.15/55 was then
    taken because 0.15/60 left ``amp_out`` 50.3 mV above ``vdda/2`` at ff_hot.
+   A plot of ``amp_out``, both holds, ``vthr`` and ``valid`` of
+   ``channel_train`` at tt (``make channel``, written out with ``wrdata``,
+   not kept) shows the 800 uV spike's undershoot under ``vthr`` from about
+   2.2 to 3.4 ms and back above it before the 400 uV spike at 3.46 ms; each
+   hold flattens at its spike's extreme and is reset at its ``valid``.
    Sizings on the way that failed: the input's well on its node at 0.15/40
    lifted the LFP corner at ff_hot to 13.8 Hz, because in LFP mode at ff_hot
    the input pair's gate current (1.3 to 2.7 pA into the gates) follows the
