@@ -10,9 +10,9 @@ LAYOUT := build/layout
 DETECTORS := peak_detector trough_detector
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout test signoff check channel crossings powerup plots area clean
+.PHONY: all logic flow layout test signoff check channel crossings powerup plots area clean
 
-all: logic layout
+all: logic layout flow
 
 logic: $(LOGIC)/sequencer.spice $(LOGIC)/sequencer.vvp
 
@@ -31,6 +31,16 @@ $(LOGIC)/sequencer.raw.spice: rtl/sequencer.sv rtl/sequencer.tcl $(LOGIC)/cell_s
 $(LOGIC)/sequencer.spice: $(LOGIC)/sequencer.raw.spice baftrack/logic_netlist.py
 	$(PYTHON) -m baftrack.logic_netlist finish $< $(LOGIC)/sequencer.json $(CELL_SPICE) $@ \
 		--top sequencer --ports "clk rst_n cross mode boost freeze valid" --supplies "vddd vss"
+
+# Place and route the sequencer and time it at the slow and fast corners
+FLOW := build/flow
+FLOW_NETLIST := $(FLOW)/results/ihp-sg13g2/sequencer/base/6_final.v
+
+flow: $(FLOW_NETLIST)
+
+# Drop the netlist when a later check fails, so that the next make runs again
+$(FLOW_NETLIST): $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py) rtl/sequencer.sv
+	$(PYTHON) flow/run.py --work $(FLOW) || { rm -f $@; exit 1; }
 
 layout: $(foreach cell,$(DETECTORS),$(LAYOUT)/$(cell).gds)
 

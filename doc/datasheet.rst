@@ -27,8 +27,56 @@ boosts both detectors for four cycles. If ``cross`` rose again after CAPTURE
 ended, the sequencer goes straight to CAPTURE, otherwise to IDLE. The dead time
 after a crossing is about 2.17 ms.
 
+A crossing during VALID or in the first two cycles of RESET restarts CAPTURE
+at the end of RESET, and that window ends 63 periods later. A crossing in the
+last two cycles of RESET reaches the state machine only after RESET has
+ended. The latch then keeps ``boost`` off through one or two cycles of IDLE,
+so the holds still capture from the end of RESET, and the window ends 65 to 66
+periods after the crossing, as from IDLE. A ``cross`` that stays high from
+the previous spike through RESET starts no event until its next rising edge.
+
+``rst_n`` resets the sequencer at once, and a synchroniser releases it on the
+second rising clock edge after ``rst_n`` rises. A crossing before that edge
+starts no event.
+
 After any change of ``mode`` the sequencer blanks crossings for 1024 cycles
 (31 ms) with ``boost`` on, while the amplifier settles at its new corner.
+
+Event timing
+------------
+
+The window is counted in whole clock periods from an asynchronous crossing,
+so its end moves over one period with the crossing's phase. The sequencer's
+bench (``logic_sim``, Icarus, the same on the RTL and on the flow's
+gate-level netlist) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing before the next clock edge (us)
+     - Crossing to ``valid`` (ms)
+   * - 1.907
+     - 1.985550
+   * - 5.722
+     - 1.989365
+   * - 9.537
+     - 1.993179
+   * - 13.351
+     - 1.996994
+   * - 17.166
+     - 2.000809
+   * - 20.981
+     - 2.004623
+   * - 24.796
+     - 2.008438
+   * - 28.610
+     - 2.012253
+
+Over all phases the window ends 65 to 66 periods (1.9836 to 2.0142 ms) after
+the crossing. That is within half a period of the software's 2.0 ms window,
+except for a crossing less than 1.10 us before a clock edge, which ends it up
+to 1.10 us earlier (by analysis). The comparator delay (about 1 us) comes on
+top when you count from the crossing of ``amp_out`` itself.
 
 Masking after a large spike
 ---------------------------
@@ -286,7 +334,8 @@ Design values
        output with 1 pF, 0.94 to 1.15 us for 5 mV of overdrive
        (``comparator``, schematic)
    * - sequencer
-     - 23 flops and about 85 gates of the sg13g2 library, clock pins buffered
+     - 25 flops of the sg13g2 library with a reset synchroniser, placed and
+       routed by the stock OpenROAD flow (Logic implementation)
 
 Power
 -----
@@ -317,6 +366,21 @@ the hold capacitor lies over the upper rows.
 
    Trough detector, as ``layout/detectors.py`` draws it.
 
+Logic implementation
+--------------------
+
+The sequencer goes through the kit's stock OpenROAD flow (``flow/``, ``make
+flow``) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5 % derate on the routed parasitics. Its last run
+(``make flow``) gave 120 cells without fill in a core of 100.8 x 93.6 um
+(9,435 um2, set by the power ring) and a die of 140 x 140 um, a worst setup
+slack of 8.79 ns (slow), a worst hold slack of 0.120 ns (fast), and no
+routing or antenna violation, in 113 s on 4 cores. The constraints bound
+every asynchronous path on purpose: ``cross`` clocks the crossing latch in a
+clock group of its own, and the latch's clear, the first flops of both
+synchronisers, the reset synchroniser and the path from ``cross`` to
+``boost`` each get a 10 ns bound.
+
 Limits of this release
 ----------------------
 
@@ -346,8 +410,9 @@ sequencer in reset. The comparator threshold ramps up from 0 V in the first
 converge with the comparator near its trip point. In those benches the
 sequencer runs as RTL under Icarus beside the analog transistors, because the
 kit's PSP model has no voltage limiting and stops long runs with standard cells
-at a crossing. The logic's gates are therefore not in the channel runs, and
-its share of ``power`` comes from its cells as transistors over the same
+at a crossing. The logic's gates are therefore not in the channel runs. They
+are checked by ``logic_sim`` on the flow's gate-level netlist, and their share
+of ``power`` comes from the synthesised cells as transistors over the same
 sequence of crossings.
 
 ``channel_typical`` is missed, because the second spike of its train arrives

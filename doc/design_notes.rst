@@ -535,6 +535,73 @@ Spike-mode supply rejection at slow and hot
    the supply, but it would load ``vref``. Not mended, and listed in
    ``signoff/pending``.
 
+Sequencer
+---------
+
+The sequencer's own bench (``tb/sequencer_tb.sv``) and reset test
+(``tb/sequencer_reset_tb.sv``) run in Icarus on the RTL and on the stock
+flow's gate-level netlist with the kit's cell models (``logic_sim``). The flow
+(``flow/``) places and routes it on ihp-sg13g2 and times it at the slow and
+fast Liberty corners with a 5 % derate (``logic_flow``).
+
+Reset released without a synchroniser
+   Every flop took ``rst_n`` as its asynchronous reset, and the flow bounded
+   only the spread of its release (10 ns). A release that reached the settle
+   count on one clock edge and the first flop of the mode pipeline on the
+   next would, with ``mode`` high, read as a change of ``mode`` three cycles
+   later and blank crossings for 1024 cycles. Found by reading the routed
+   reset tree against the constraints; zero-delay simulation cannot skew
+   the release. A two-flop reset synchroniser now releases every other flop
+   on the second clock edge after ``rst_n`` rises, and the flow times that
+   release's recovery and removal like any path. Crossings during reset and
+   until that edge start no event.
+
+Crossing late in RESET
+   The first cut of the bench expected every crossing during VALID or RESET
+   to start CAPTURE at the end of RESET and to end its window 63 periods
+   later, as the plan words it. A crossing in the last two cycles of RESET
+   reaches the state machine through the synchroniser only after RESET has
+   ended (case ``crossing_in_reset_late``, 2.5 periods into RESET: ``valid``
+   64 periods after RESET, on the RTL and on both netlists). The sequencer
+   is kept as it is, because the latch holds ``boost`` off through the one
+   or two cycles of IDLE, so the holds capture from the end of RESET as in a
+   straight restart, and the window then ends 65 to 66 periods after the
+   crossing, as for a crossing in IDLE. The bench now expects that window for
+   the late case, and the datasheet states which crossings restart straight.
+
+Crossing latch unknown in RTL simulation
+   The latch clears on an edge of its clear. A bench that held ``rst_n`` low
+   from time 0 without an edge left the latch and ``boost`` unknown until the
+   first crossing (case ``idle_crossing``, first cut), while the gate-level
+   netlist was clean. Both benches drive ``rst_n`` from X to 0 at time 0.
+
+Window at eight phases
+   ``logic_sim`` crosses at eight phases, (k + 0.5)/8 of a period before a
+   clock edge. The window ends 1.985550, 1.989365, 1.993179, 1.996994,
+   2.000809, 2.004623, 2.008438 and 2.012253 ms after the crossing, the same
+   on the RTL and on the flow's netlist, all within half a period of 2.0 ms.
+   A crossing less than 1.10 us before an edge (not among the eight) ends it
+   up to 1.10 us earlier than that, by analysis (``review-R26``).
+
+Clock groups dropped the bounds
+   With plain ``set_clock_groups -asynchronous`` between ``clk`` and
+   ``cross``, OpenSTA let the groups override ``set_max_delay`` between
+   registers, so the synchroniser and latch-clear paths showed as
+   unconstrained and only the comparator-to-``boost`` bound held. The groups
+   now take ``-allow_paths``. Input and output delays of 1000 ns at first
+   made every bound fail by about 990 ns, because OpenSTA adds a port's delay
+   into ``set_max_delay``, so the asynchronous ports have zero delay. The
+   two ``clkload`` cells of the clock tree drive no net and have no
+   parasitics, and the timing script allows only such drivers to be
+   unannotated.
+
+Older Icarus on the system path
+   ``/usr/bin`` holds Icarus 12, which leaves the cell models' delayed
+   timing-check nets undriven, so every gate-level flop stays unknown, and
+   which aborted on a fork inside an automatic task. The bench avoids that
+   fork, and ``logic_sim`` prints the Icarus version and stops when the
+   compiler warns of undriven nets. The tools on ``PATH`` are Icarus 13.
+
 Whole channel
 -------------
 

@@ -69,7 +69,9 @@ Plan findings
      - blocks ``channel_typical`` for close spikes
      - CAPTURE of 63 cycles, ``freeze`` during a one-cycle VALID, a four-cycle
        RESET. The dead time of about 2.17 ms is listed in the datasheet.
-     - ``channel_typical`` (a spike 2.25 ms after the previous crossing)
+     - ``channel_typical`` (a spike 2.25 ms after the previous crossing);
+       ``logic_sim`` cases ``crossing_in_valid``, ``crossing_in_reset_early``
+       and ``crossing_in_reset_late``
    * - R7
      - A change of mode leaves ``amp_out`` tens of millivolts low for up to
        13 ms, which would make a false event, and ``vref_gen`` settles slowly
@@ -77,8 +79,9 @@ Plan findings
      - misbehaviour outside the locked rows
      - After a change of ``mode`` the sequencer blanks crossings for 1024 cycles
        with boost on.
-     - not yet covered: the sequencer bench and a mode-switch run are still to
-       come (``signoff/pending``)
+     - ``logic_sim`` cases ``mode_to_lfp`` and ``mode_to_spike`` (blanking
+       counted at 1024 cycles, a crossing inside it starts no event); the
+       amplifier's mode-change record is still to come (``review-R27``)
    * - R8
      - The noise lines missed the second electrode resistor and the
        pseudo-resistors at 70 C.
@@ -111,8 +114,9 @@ Sequencer cases
      - blocks ``channel`` for spikes near the threshold
      - A latch set by the rising edge of the raw ``cross`` holds boost off and
        requests CAPTURE, and CAPTURE clears it.
-     - ``rtl/sequencer.sv``; a barely-crossing spike in a transistor bench is
-       still to come (``signoff/pending``)
+     - ``logic_sim`` case ``short_crossing`` (a 5 us crossing between clock
+       edges); a barely-crossing spike in a transistor bench is still to come
+       (``signoff/pending``)
    * - S2
      - A restart that looked only at the level of ``cross`` after RESET made a
        second event on the trailing edge of a spike that crossed inside the
@@ -121,7 +125,8 @@ Sequencer cases
      - wrong events, outside the locked rows
      - After RESET the sequencer goes straight to CAPTURE only if ``cross`` rose
        after the previous CAPTURE ended, which the latch records.
-     - ``rtl/sequencer.sv``; the logic bench cases are still to come
+     - ``logic_sim`` cases ``held_cross`` and ``chatter``, and the three
+       restart cases
    * - S3
      - A boost of 2 nA slews the 3 pF hold by 81 mV in the 122 us of RESET, but
        a full-range spike leaves a hold 320 mV from rest.
@@ -138,6 +143,30 @@ Sequencer cases
        crossing until ``valid`` ends.
      - ``detector_loop`` to boost plus code 3; ``channel`` at a nonzero code is
        still to come (``signoff/pending``)
+   * - S5
+     - Every flop took ``rst_n`` directly. A release that reached the settle
+       count on one clock edge and the mode pipeline on the next (a skew of a
+       few ns across an edge) read as a change of ``mode`` and blanked
+       crossings for 1024 cycles (31 ms) after the reset. Found by reading the
+       flow's reset tree against its constraints; a zero-delay simulation
+       cannot skew the release.
+     - events lost for 31 ms after a reset, rarely
+     - A two-flop reset synchroniser: ``rst_n`` asserts at once and releases
+       the other flops on the second clock edge, and the flow times that
+       release's recovery and removal at both corners.
+     - ``logic_flow`` (recovery and removal in the slack); ``logic_sim`` case
+       ``reset_in_capture`` (a crossing in the first cycle after the release)
+   * - S6
+     - A crossing in the last two cycles of RESET reaches the state machine
+       only after RESET has ended, so the sequencer passes one or two cycles
+       in IDLE instead of going straight to CAPTURE (``logic_sim`` case
+       ``crossing_in_reset_late``, first cut of the bench).
+     - low, timing of a restarted window
+     - Kept. The latch holds ``boost`` off through those cycles, so the holds
+       capture from the end of RESET as in a straight restart, and the window
+       ends 65 to 66 periods after the crossing, as from IDLE. The datasheet
+       states which crossings restart straight.
+     - ``logic_sim`` case ``crossing_in_reset_late``
 
 Findings on the first landing
 -----------------------------
@@ -288,8 +317,8 @@ with the state of its fix. A finding marked open is listed in
        2.014 ms. A window counted in whole periods of
        the 30.518 us clock cannot fit the 30 us range, so its last 4.2 us
        stay open.
-     - ``psrr``; ``channel`` prints ``window1_ms`` and ``window2_ms``
-       (``review-R20``)
+     - ``psrr``; ``channel`` prints ``window1_ms`` and ``window2_ms``; the
+       window's range is replaced by R26
 
 Findings on the drawn detectors
 -------------------------------
@@ -392,10 +421,14 @@ is listed in ``signoff/pending`` under its own key.
        asynchronous crossing spreads its end over one period, so the 30 us
        range asked for in R20 cannot be met.
      - low, in the plan
-     - The window must end within half a period (15.3 us) of 2.0 ms at every
-       phase of the crossing. Open until the sequencer bench runs its eight
-       phases.
-     - sequencer bench at eight phases, still to come (``review-R20``)
+     - The window must end within half a period (15.26 us) of 2.0 ms at
+       every phase of the crossing. It ends 65 to 66 periods after the
+       crossing, 1.9836 to 2.0142 ms, so a crossing less than 1.10 us before
+       a clock edge ends it up to 1.10 us short of that range. An end on the
+       falling edge for crossings in the second half of a period would close
+       it, and is not built.
+     - ``logic_sim`` at eight phases, 1.9 to 28.6 us before the edge: 1.98555
+       to 2.01225 ms on the RTL and the flow's netlist (``review-R26``)
    * - R27
      - With the supplies ramped in 100 us and reset released at 1.1 ms,
        ``amp_out`` is within 5 mV of rest only after 145 ms, a spurious event

@@ -18,6 +18,21 @@ module sequencer (
   logic idle_q, capture_q, valid_q, reset_q, blank_q;
   logic [9:0] count_q;
 
+  // Synchronise the release of reset
+  // rst_n asserts at once and releases on a clock edge, so that every flop
+  // leaves reset in the same cycle. A release that reached the mode pipeline
+  // one edge after the settle count would read as a change of mode and blank
+  // 1024 cycles.
+  logic [1:0] release_q;
+  logic run_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) release_q <= 2'b00;
+    else        release_q <= {release_q[0], 1'b1};
+  end
+
+  assign run_n = release_q[1];
+
   // Crossing latch
   // A rising edge of the raw comparator output sets it at once, so that a
   // crossing shorter than a clock cycle still makes an event and boost stays
@@ -26,7 +41,7 @@ module sequencer (
   logic seen_q;
   logic seen_clear_n;
 
-  assign seen_clear_n = rst_n & ~capture_q & ~blank_q;
+  assign seen_clear_n = run_n & ~capture_q & ~blank_q;
 
   always_ff @(posedge \cross  or negedge seen_clear_n) begin
     if (!seen_clear_n) seen_q <= 1'b0;
@@ -38,8 +53,8 @@ module sequencer (
   logic mode_meta_q, mode_sync_q, mode_last_q;
   logic [1:0] settle_q;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       seen_meta_q <= 1'b0;
       seen_sync_q <= 1'b0;
       mode_meta_q <= 1'b0;
@@ -64,8 +79,8 @@ module sequencer (
   assign mode_changed = (settle_q == 2'd3) && (mode_sync_q != mode_last_q);
 
   // Step the event states
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       idle_q    <= 1'b1;
       capture_q <= 1'b0;
       valid_q   <= 1'b0;

@@ -73,11 +73,11 @@ with 24 of 30 rows met: every row that it did not meet is listed in
 | peak_phase_margin | at least 45 deg | 48.1 deg (extracted, 10 nA, top of the range) | ff_hot | met |
 | trough_phase_margin | at least 45 deg | 47.9 deg (extracted, 10 nA, 0.25 V) | ss_cold | met |
 | model_agreement | at most 5 % | not built | tt | pending |
-| logic_bench | 0 failures | not built | tt | pending |
-| logic_reset | 0 unknowns | not built | tt | pending |
-| logic_setup_slack | at least 0 ns | not built | tt | pending |
-| logic_hold_slack | at least 0 ns | not built | tt | pending |
-| logic_route | 0 violations | not built | tt | pending |
+| logic_bench | 0 failures | 0 of 269 checks (RTL and the flow's netlist) | one run | met |
+| logic_reset | 0 unknowns | 0 of 195 samples (RTL and the flow's netlist) | one run | met |
+| logic_setup_slack | at least 0 ns | 8.79 ns (slow Liberty, 5 % derate) | one run | met |
+| logic_hold_slack | at least 0 ns | 0.120 ns (fast Liberty, 5 % derate) | one run | met |
+| logic_route | 0 violations | 0 | one run | met |
 | ripple (stretch) | at most 2 mV | 4.90 mV | tt | missed, gates nothing |
 | noise_lfp (stretch) | at most 5 uV | 6.70 uV | ff_hot | missed, gates nothing |
 
@@ -102,9 +102,30 @@ path's tracking pseudo-resistor shortens the undershoot after the large spike
 (datasheet, "Masking after a large spike"). `power` took 402 s, most of it for
 the sequencer's cells as transistors. The design notes give the causes and the
 attempts. The planted faults are caught: `tests/faults/half_feedback_cap.patch`
-(the feedback capacitor at half its area) by `gain_spike`, and
+(the feedback capacitor at half its area) by `gain_spike`,
 `tests/faults/hold_via_missing.patch` (the via from the hold capacitor's top
-plate left out of the drawing) by LVS of both detectors.
+plate left out of the drawing) by LVS of both detectors, and
+`tests/faults/sync_stage_missing.patch` (IDLE reads the first flop of the
+crossing synchroniser, so every window ends one period early) by
+`logic_bench`.
+
+## Sequencer
+
+The sequencer's self-checking bench `tb/sequencer_tb.sv` drives it through a
+behavioural model of the comparator and both holds: a crossing in IDLE, one
+shorter than a clock cycle, crossings during VALID and early and late in
+RESET, `cross` held high through RESET, a chattering comparator, a change of
+`mode` in each direction with its 1024 cycles of blanking, reset in the middle
+of CAPTURE, and the window's end at eight phases of the crossing. The reset
+test `tb/sequencer_reset_tb.sv` counts every unknown or floating output during
+and after reset. `logic_sim` (`benches/logic_sim.py`) runs both in Icarus on the
+RTL and on the flow's gate-level netlist with the kit's cell models, and
+prints the worse of the two runs. The stock OpenROAD flow (`flow/config.mk`,
+`flow/constraint.sdc`) places and routes the sequencer on the ihp-sg13g2
+platform, and `flow/run.py` times the routed design with its parasitics at the
+slow and fast Liberty corners with a 5 % derate, which is `logic_flow`. Its
+last run gave 120 cells without fill (2,142 with fill), a core of
+9,435 um2 in a die of 140 x 140 um, and took 113 s on 4 cores.
 
 The review bench `large_signal` (schematic, `signoff sim signoff/baftrack.toml
 large_signal --corner C`) drives the amplifier with spikes of 1, 2 and 3 mV of
@@ -130,14 +151,17 @@ Two commands cover normal work:
   (the `channel_train` bench) and prints each event with its time, held peak,
   held trough and the amplifier's own peak-to-trough. It took 56 s on a
   loaded machine (one thread).
-- `make check` builds everything from source (the sequencer netlist), runs the
-  Python tests and then `signoff run` on each configuration in `signoff/`.
+- `make check` builds everything from source (the sequencer netlist and its
+  routed layout), runs the Python tests and then `signoff run` on each
+  configuration in `signoff/`.
 
 `make` alone synthesises the sequencer with Yosys and writes
 `build/logic/sequencer.spice`, checking each cell's port order against the kit's
 SPICE, compiles its RTL with Icarus into `build/logic/sequencer.vvp` for the
-co-simulated benches, and draws both detectors with `layout/detectors.py` into
-`build/layout/`.
+co-simulated benches, runs the stock flow on it into `build/flow/` (`make
+flow`), and draws both detectors with `layout/detectors.py` into
+`build/layout/`. `python3 benches/logic_sim.py` runs the sequencer's bench and
+reset test on the RTL and on `build/flow`'s netlist.
 `make crossings` runs the short bench of each block outside the three
 signed-off corners (slow and hot, fast and hot at low supply, fast and cold,
 slow and cold at high supply, and passives against transistors, from
@@ -155,7 +179,9 @@ runs one bench at one corner.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
 with the kit's OSDI models and its Icarus shim for `d_cosim` (`ivlng.so`),
-Icarus Verilog built with its `libvvp` library, Yosys with `read_slang`,
+Icarus Verilog 13 built with its `libvvp` library, Yosys with `read_slang`,
+OpenROAD and OpenROAD-flow-scripts with its ihp-sg13g2 platform (`$FLOW_HOME`,
+default `/opt/orfs/flow`; its `make lvs` is not used),
 Python 3 with numpy and pytest, a
 Python with KLayout's `klayout` module for the layout script (`$PYTHON_EXE`,
 or `python3`), KLayout, Magic and Netgen for the checks of the drawn
