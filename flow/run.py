@@ -20,7 +20,7 @@ CORNERS = ("slow", "fast")
 # Leave the rest of the shared machine free
 MAX_CORES = 4
 FLOW_MINUTES = 15
-SESSION_MINUTES = 5
+SCRIPT_MINUTES = 5
 # OpenSTA reports a slack of 1e30 s where no path is timed
 NO_PATH = 1e20
 
@@ -47,7 +47,7 @@ foreach {name rect} [list core [$block getCoreArea] die [$block getDieArea]] {
 
 # Check antennas on the final routing
 check_antennas
-puts "session done"
+puts "script done"
 """
 
 TIMING_TCL = """\
@@ -78,7 +78,7 @@ puts "figure setup_slack [sta::worst_slack_cmd max]"
 puts "figure hold_slack [sta::worst_slack_cmd min]"
 report_checks -path_delay max -group_path_count 5 -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap} -digits 3
-puts "session done"
+puts "script done"
 """
 
 
@@ -132,14 +132,14 @@ def antenna_violations(text):
     return whole("antenna violations", counts[0])
 
 
-def session_problems(text):
-    """Return the warning and error lines of an OpenROAD session."""
+def run_problems(text):
+    """Return the warning and error lines of an OpenROAD run."""
     return [line for line in text.splitlines()
             if re.match(r"\s*(\[(WARNING|ERROR)\b|Warning:|Error:)", line)]
 
 
 def figures(text):
-    """Return the 'figure NAME VALUE' lines of a session as a dict of finite numbers."""
+    """Return the 'figure NAME VALUE' lines of an OpenROAD run as a dict of finite numbers."""
     found = {}
     for line in text.splitlines():
         fields = line.split()
@@ -150,8 +150,8 @@ def figures(text):
         if fields[1] in found:
             raise FlowError(f"figure {fields[1]} given twice")
         found[fields[1]] = finite(fields[1], fields[2])
-    if "session done" not in text:
-        raise FlowError("the session stopped before its end")
+    if "script done" not in text:
+        raise FlowError("the OpenROAD script stopped before its end")
     return found
 
 
@@ -172,7 +172,7 @@ def unannotated(text):
 
 
 def slack_ns(found, kind):
-    """Return a session's worst setup or hold slack in ns; no timed path fails."""
+    """Return a timing run's worst setup or hold slack in ns; no timed path fails."""
     if kind not in found:
         raise FlowError(f"no {kind} figure")
     seconds = found[kind]
@@ -225,18 +225,18 @@ def run_flow(command, log, minutes):
     return time.monotonic() - start
 
 
-def session(script, log, environment):
-    """Run one OpenROAD session on a script and return its output; errors and warnings fail."""
+def openroad(script, log, environment):
+    """Run OpenROAD on one script and return its output; errors and warnings fail."""
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(script)]
     try:
         result = subprocess.run(command, env={**os.environ, **environment}, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=SESSION_MINUTES * 60)
+                                stderr=subprocess.STDOUT, text=True, timeout=SCRIPT_MINUTES * 60)
     except subprocess.TimeoutExpired as error:
-        raise FlowError(f"{script.name} ran past {SESSION_MINUTES} minutes") from error
+        raise FlowError(f"{script.name} ran past {SCRIPT_MINUTES} minutes") from error
     log.write_text(result.stdout)
     if result.returncode:
         raise FlowError(f"{script.name} failed with status {result.returncode}, see {log}")
-    problems = session_problems(result.stdout)
+    problems = run_problems(result.stdout)
     if problems:
         raise FlowError(f"{log} has warnings or errors:\n" + "\n".join(problems))
     return result.stdout
@@ -289,7 +289,7 @@ def main():
     (timing / "timing.tcl").write_text(TIMING_TCL)
     odb = str(results / "6_final.odb")
     print("flow: counting cells and antenna violations", flush=True)
-    text = session(timing / "design.tcl", timing / "design.log", {"FLOW_ODB": odb})
+    text = openroad(timing / "design.tcl", timing / "design.log", {"FLOW_ODB": odb})
     design = figures(text)
     antennas = antenna_violations(text)
 
@@ -303,7 +303,7 @@ def main():
         print(f"flow: timing the {corner} corner", flush=True)
         environment = {"FLOW_LIBERTY": " ".join(library_files(printed.stdout, corner)), "FLOW_ODB": odb,
                        "FLOW_SDC": str(SDC), "FLOW_SPEF": str(results / "6_final.spef")}
-        text = session(timing / "timing.tcl", timing / f"{corner}.log", environment)
+        text = openroad(timing / "timing.tcl", timing / f"{corner}.log", environment)
         missing = unannotated(text)
         if missing:
             raise FlowError(f"parasitics miss {len(missing)} drivers at {corner}: {' '.join(missing[:10])}")

@@ -44,7 +44,7 @@ def test_bad_design_log_fails(name):
 
 
 def test_antenna_count_missing_fails():
-    print("design: a session without check_antennas fails")
+    print("design: a run without check_antennas fails")
     with pytest.raises(flow.FlowError, match="antenna"):
         flow.antenna_violations(case("design_stopped.log"))
 
@@ -95,17 +95,17 @@ def test_annotation_allows_pins_without_a_net():
 
 
 def test_missing_annotation_report_fails():
-    print("parasitics: a session without the annotation report fails")
+    print("parasitics: a run without the annotation report fails")
     with pytest.raises(flow.FlowError, match="annotation"):
         flow.unannotated(case("timing_no_spef.log"))
 
 
-def test_session_warnings_found():
-    print("session: an unmatched SDC name and check_setup's warnings are caught")
-    problems = flow.session_problems(case("timing_warnings.log"))
+def test_run_warnings_found():
+    print("openroad: an unmatched SDC name and check_setup's warnings are caught")
+    problems = flow.run_problems(case("timing_warnings.log"))
     assert problems == ["[WARNING STA-0363] pin 'seen_q*/RESET_B' not found.",
                         "Warning: There are 2 input ports missing set_input_delay."]
-    assert flow.session_problems(case("timing_slow.log")) == []
+    assert flow.run_problems(case("timing_slow.log")) == []
 
 
 def test_library_files_per_corner():

@@ -33,17 +33,24 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 425dc2d
+The figures come from the clean-clone run of `.ci/run` on commit 4df58f2
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
 beside the analog transistors, and `power` adds the supply of its cells as
-transistors. That run took 12.0 minutes on 8 cores and 66 minutes of CPU time.
+transistors. The logic rows come from Icarus on the sequencer's RTL and on
+the stock flow's gate-level netlist (`logic_sim`), and from OpenSTA on the
+routed sequencer (`logic_flow`). That run took 27.2 minutes on 8 cores and
+138 minutes of CPU time, over the plan's 120 minutes (`ci-time` in
+`signoff/pending`). The run of commit 425dc2d, without the logic's benches,
+took 12.0 minutes and 66 minutes of CPU time; the added flow runs and logic
+simulations take about 10 minutes of CPU, and the cause of the rest of the
+difference was not traced.
 `signoff/detectors.toml` ended SIGNOFF PASS (DRC, LVS, extraction and both loop
 rows on the extracted detectors), and `signoff/baftrack.toml` ended SIGNOFF OPEN
-with 24 of 30 rows met: every row that it did not meet is listed in
+with 29 of 30 rows met: every row that it did not meet is listed in
 `signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Status |
@@ -66,7 +73,7 @@ with 24 of 30 rows met: every row that it did not meet is listed in
 | range_low | at most 0.25 V | 0.156 V (extracted detectors) | ff_hot | met |
 | range_high | at least 0.89 V | 0.98 V (extracted detectors) | ss_cold | met |
 | comparator_delay | at most 20 us | 1.15 us | ss_cold | met |
-| power | at most 12 uW | 8.62 uW (8.57 uW analog, 0.044 uW logic) | tt | met |
+| power | at most 12 uW | 8.62 uW (8.57 uW analog, 0.047 uW logic) | tt | met |
 | channel_typical | at most 1 | 0.096 (first event 0.016) | tt | met |
 | channel | at most 1 | 0.590 (0.217 at tt, 0.118 at ss_cold) | ff_hot | met |
 | lna_phase_margin | at least 45 deg | 90.2 deg | tt | met |
@@ -123,9 +130,9 @@ RTL and on the flow's gate-level netlist with the kit's cell models, and
 prints the worse of the two runs. The stock OpenROAD flow (`flow/config.mk`,
 `flow/constraint.sdc`) places and routes the sequencer on the ihp-sg13g2
 platform, and `flow/run.py` times the routed design with its parasitics at the
-slow and fast Liberty corners with a 5 % derate, which is `logic_flow`. Its
-last run gave 120 cells without fill (2,142 with fill), a core of
-9,435 um2 in a die of 140 x 140 um, and took 113 s on 4 cores.
+slow and fast Liberty corners with a 5 % derate, which is `logic_flow`. In
+the run above it gave 120 cells without fill (2,142 with fill), a core of
+9,435 um2 in a die of 140 x 140 um, and the flow took 126 s on 4 cores.
 
 The review bench `large_signal` (schematic, `signoff sim signoff/baftrack.toml
 large_signal --corner C`) drives the amplifier with spikes of 1, 2 and 3 mV of
