@@ -47,7 +47,7 @@ Event timing
 
 The window is counted in whole clock periods from an asynchronous crossing,
 so its end moves over one period with the crossing's phase. The sequencer's
-bench (``logic_sim`` in the clean-clone run of ``.ci/run`` on commit 4df58f2,
+bench (``logic_sim`` in the clean-clone run of ``.ci/run`` on commit 99484d9,
 Icarus, the same on the RTL and on the flow's gate-level netlist) gives:
 
 .. list-table::
@@ -346,7 +346,7 @@ gives 8.57 uW (7.14 uA at 1.2 V) in the co-simulated channel. The sequencer's
 cells as transistors, clocked at 32.768 kHz and driven with the same crossings,
 give 0.047 uW (0.039 uA), with the reset synchroniser. The detectors are
 extracted and the other blocks are schematics. These figures come from the
-clean-clone run of ``.ci/run`` on commit 4df58f2.
+clean-clone run of ``.ci/run`` on commit 99484d9.
 
 Layout
 ------
@@ -373,11 +373,11 @@ Logic implementation
 The sequencer goes through the kit's stock OpenROAD flow (``flow/``, ``make
 flow``) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5 % derate on the routed parasitics. In the
-clean-clone run of ``.ci/run`` on commit 4df58f2 (``logic_flow``) it gave 120
+clean-clone run of ``.ci/run`` on commit 99484d9 (``logic_flow``) it gave 120
 cells without fill in a core of 100.8 x 93.6 um (9,435 um2, set by the power
 ring) and a die of 140 x 140 um, a worst setup slack of 8.79 ns (slow), a worst
 hold slack of 0.120 ns (fast), and no routing or antenna violation, and the
-flow took 126 s on 4 cores. The constraints bound
+flow took 109 s on 4 cores. The constraints bound
 every asynchronous path on purpose: ``cross`` clocks the crossing latch in a
 clock group of its own, and the latch's clear, the first flops of both
 synchronisers, the reset synchroniser and the path from ``cross`` to

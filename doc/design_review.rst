@@ -301,9 +301,10 @@ with the state of its fix. A finding marked open is listed in
        output carries 1 pF (C2). ``power`` takes 258 to 356 s, most of it for
        the sequencer's cells alone. The clean-clone CI took 9.6 minutes and
        55 minutes of CPU time (7.3 and 44 minutes in an earlier run of the
-       same benches). With the logic's bench and flow, the clean-clone run of
-       commit 4df58f2 took 27.2 minutes and 138 minutes of CPU time, over the
-       120 minutes of the plan (``ci-time``).
+       same benches). With the logic's bench and flow, the clean-clone runs of
+       commits 4df58f2 and 99484d9 took 27.2 and 23.9 minutes, and 138 and
+       122 minutes of CPU time, over the 120 minutes of the plan
+       (``ci-time``).
      - ``.ci/run`` wall time and CPU time in the README
    * - R20
      - ``psrr`` printed 639 dB for ``vddd`` in LFP mode, where nothing of the

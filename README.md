@@ -33,7 +33,7 @@ the design notes `doc/design_notes.rst`.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 4df58f2
+The figures come from the clean-clone run of `.ci/run` on commit 99484d9
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
 worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
 detectors are drawn, so every bench that holds them simulates their extracted
@@ -42,9 +42,10 @@ which is not built yet. In the whole-channel rows the sequencer runs as RTL
 beside the analog transistors, and `power` adds the supply of its cells as
 transistors. The logic rows come from Icarus on the sequencer's RTL and on
 the stock flow's gate-level netlist (`logic_sim`), and from OpenSTA on the
-routed sequencer (`logic_flow`). That run took 27.2 minutes on 8 cores and
-138 minutes of CPU time, over the plan's 120 minutes (`ci-time` in
-`signoff/pending`). The run of commit 425dc2d, without the logic's benches,
+routed sequencer (`logic_flow`). That run took 23.9 minutes on 8 cores and
+122 minutes of CPU time, over the plan's 120 minutes (`ci-time` in
+`signoff/pending`), and the run of 4df58f2 with the same benches and figures
+took 27.2 and 138 minutes. The run of commit 425dc2d, without the logic's benches,
 took 12.0 minutes and 66 minutes of CPU time; the added flow runs and logic
 simulations take about 10 minutes of CPU, and the cause of the rest of the
 difference was not traced.
@@ -132,7 +133,7 @@ prints the worse of the two runs. The stock OpenROAD flow (`flow/config.mk`,
 platform, and `flow/run.py` times the routed design with its parasitics at the
 slow and fast Liberty corners with a 5 % derate, which is `logic_flow`. In
 the run above it gave 120 cells without fill (2,142 with fill), a core of
-9,435 um2 in a die of 140 x 140 um, and the flow took 126 s on 4 cores.
+9,435 um2 in a die of 140 x 140 um, and the flow took 109 s on 4 cores.
 
 The review bench `large_signal` (schematic, `signoff sim signoff/baftrack.toml
 large_signal --corner C`) drives the amplifier with spikes of 1, 2 and 3 mV of
