@@ -38,8 +38,9 @@ set_max_delay $bound -from [get_clocks cross] -to [get_ports boost]
 set_false_path -hold -from [get_clocks cross] -to [get_ports boost]
 
 # Crossing latch clear
-# CAPTURE, BLANK and rst_n clear the latch, and a comparator edge may come at
-# any time against them, so only the delay to the latch is bounded.
+# CAPTURE, BLANK and the synchronised reset clear the latch, and a comparator
+# edge may come at any time against them, so only the delay to the latch is
+# bounded.
 set_max_delay $bound -ignore_clock_latency -to [get_pins seen_q*/RESET_B]
 set_false_path -hold -to [get_pins seen_q*/RESET_B]
 
