@@ -40,7 +40,9 @@ second rising clock edge after ``rst_n`` rises. A crossing before that edge
 starts no event.
 
 After any change of ``mode`` the sequencer blanks crossings for 1024 cycles
-(31 ms) with ``boost`` on, while the amplifier settles at its new corner.
+(31 ms) with ``boost`` on. The amplifier has not settled when the blanking
+ends. After a change to LFP mode, ``amp_out`` is still far below its new rest,
+``cross`` stays high, and spikes start no event until it has settled.
 
 Event timing
 ------------
@@ -204,7 +206,11 @@ Ports
      - Description
    * - ``elec``, ``ref``
      - analog in
-     - electrode and reference electrode, capacitively coupled
+     - electrode and reference electrode, capacitively coupled. Gain, band
+       and noise are taken from the source through 20 kOhm in series with
+       1 nF on each input. From the ``elec`` and ``ref`` pins the gain is
+       about 0.9 dB higher (the 1 nF against the 112 pF input capacitor).
+       With a smaller electrode it is lower, about 3 dB lower with 200 pF.
    * - ``amp_out``
      - analog out
      - amplifier output, non-inverting from ``elec``
@@ -398,13 +404,15 @@ gives the 1 kHz supply rejection with a drop of at most 3.8 mV from the
 filter's own gate current.
 
 After power-up (supplies from 0 in 100 us, reset released at 1.1 ms, tt,
-``make powerup``) ``amp_out`` is within 5 mV of its rest level after 251.5 ms in
-spike mode, and one event fires with no spike on the way. In LFP mode it is
-still 58.8 mV above rest 600 ms after power-up, and takes well over a second.
-Wait that long before you trust the events, or hold the sequencer in reset.
+``make powerup``), in spike mode ``amp_out`` has not settled by the end of the
+300 ms record. It passes through its rest level near 250 ms and then falls
+below it. One spurious event fires within the record and a second after it,
+and ``cross`` then stays high, so spikes start no event. In LFP mode
+``amp_out`` is still 58.8 mV above rest 600 ms after power-up, and takes well
+over a second. Hold the sequencer in reset until ``amp_out`` has settled.
 The pseudo-resistors have no fast settle: driving them hard on leaves the
-inputs at ``vref`` instead of their own level, which takes as long again
-(design notes).
+inputs at ``vref`` instead of their own level, and they climb back from there
+no faster than from 0 V (design notes).
 
 The channel benches start from the converged operating point with the
 sequencer in reset. The comparator threshold ramps up from 0 V in the first

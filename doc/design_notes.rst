@@ -805,19 +805,30 @@ LFP-mode operating point lost in some mismatch seeds
    ``op`` outside signoff, 0.15/55 um input device). What the well costs is
    in the entry above.
 
-Power-up takes a quarter of a second
+Power-up record ends before the amplifier settles
    ``make powerup`` ramps both supplies and the reference current from 0 in
    100 us and releases reset at 1.1 ms, with the sequencer co-simulated and
    the threshold 4 mV under the rest level of the same corner and mode (tt).
-   In spike mode ``amp_out`` is within 5 mV of rest only after 251.5 ms; on
-   the way one event fires with no spike, and ``cross`` is high for 15.7 ms
-   in all. The input nodes start near 0 V and reach their level only through
-   the pseudo-resistors, the input one with its 113 pF. In LFP mode, where
-   they conduct about 35 times less, ``amp_out`` is still 58.8 mV above rest
-   at the end of the 600 ms record and falls by 0.52 mV in its last 10 ms,
-   so the LFP-mode power-up takes well over a second; no event fires there.
-   The record was not run longer, because the co-simulated clock holds the
-   step to a few microseconds (600 ms took about 50 minutes).
+   Its settle time is the last time outside the 5 mV band within the record.
+   In spike mode the 300 ms record gave 251.5 ms, one event with no spike,
+   and ``cross`` high for 15.7 ms in all, and the documents took 251.5 ms as
+   the time to settle with a single spurious event. That was wrong: the
+   record ends too early to show what follows. ``amp_out`` passes through its
+   rest level near 250 ms and then falls below it. A longer run of the same
+   conditions, outside ``make powerup``, showed it still falling after the
+   record, a second spurious event, and ``cross`` then high, so that spikes
+   started no event until ``amp_out`` came back, about a second after
+   power-up. The cause of the fall below rest was not traced. The documents
+   now say that ``amp_out`` has not settled by the end of the record and that
+   the sequencer must be held in reset until it has; no fast settle is built
+   (next entry, ``review-R27``). The input nodes start near 0 V and reach
+   their level only through the pseudo-resistors, the input one with its
+   113 pF. In LFP mode, where they conduct about 35 times less, ``amp_out``
+   is still 58.8 mV above rest at the end of the 600 ms record and falls by
+   0.52 mV in its last 10 ms, so the LFP-mode power-up takes well over a
+   second; no event fires there. The record was not made longer, because the
+   co-simulated clock holds the step to a few microseconds (600 ms took about
+   50 minutes).
 
 Pseudo-resistors driven hard on do not settle the amplifier fast
    A fast settle that pulls the pseudo-resistor bias ``ctl`` to ground in
@@ -839,7 +850,22 @@ Mode change stops a transient at ``iref``
    source ramped over 0.1 or 1 ms, stops with "timestep too small ...
    trouble with node iref" within 0.5 ms of the ramp's start, in the
    committed circuit at tt without mismatch (front end of ``ac_spike``, run
-   by hand). So no bench records a mode change yet (review row R27).
+   by hand). So no bench records a mode change yet (review row R27). A
+   whole-channel run at tt with the sequencer co-simulated did run through
+   both changes of mode (next entry).
+
+Blanking ends before the amplifier settles after a change to LFP mode
+   The sequencer blanks crossings for 1024 cycles (31 ms) with ``boost`` on
+   after any change of ``mode``, and the documents said that the amplifier
+   settles at its new corner within it. A whole-channel run at tt (analog
+   blocks as transistors, the sequencer's RTL co-simulated, outside signoff)
+   changed ``mode`` from spike to LFP mode at 1 ms and back at 40 ms, with
+   ``vthr`` 4 mV under each mode's own rest and an 800 uV test spike 35 ms
+   after each change. When the blanking ended after the change to LFP mode,
+   ``amp_out`` was still far below its LFP rest and ``cross`` was high, so
+   the spike in LFP mode started no event. The blanking is too short for the
+   amplifier's settling in LFP mode. Not fixed: the documents state the
+   behaviour and the case is listed under ``review-R27``.
 
 Channel runs stopped or found no event
    The first channel runs started from initial conditions with a threshold

@@ -80,8 +80,10 @@ Plan findings
      - After a change of ``mode`` the sequencer blanks crossings for 1024 cycles
        with boost on.
      - ``logic_sim`` cases ``mode_to_lfp`` and ``mode_to_spike`` (blanking
-       counted at 1024 cycles, a crossing inside it starts no event); the
-       amplifier's mode-change record is still to come (``review-R27``)
+       counted at 1024 cycles, a crossing inside it starts no event). The
+       amplifier fails: after a change to LFP mode ``amp_out`` is still far
+       below its new rest when the blanking ends, ``cross`` stays high and
+       spikes start no event (listed under ``review-R27``)
    * - R8
      - The noise lines missed the second electrode resistor and the
        pseudo-resistors at 70 C.
@@ -438,14 +440,10 @@ is listed in ``signoff/pending`` under its own key.
        fires at 2.9 ms and ``cross`` then stays high. A mode change jumps
        ``amp_out`` by 212 mV.
      - start-up and mode change
-     - Recorded, not fixed. ``make powerup`` (co-simulated, tt) gives
-       251.5 ms to within 5 mV in spike mode with one spurious event, and
-       58.8 mV off rest after 600 ms in LFP mode. Driving the
-       pseudo-resistors hard on was tried on the front end and left
-       ``amp_out`` 23 mV low, back within 5 mV only after 235 ms, because
-       the input node then rebuilds its own drop at the gate current's rate;
-       no fast settle is built. A mode-change transient still stops at node
-       ``iref`` (design notes).
+     - Not fixed; no fast settle is built. In spike mode ``amp_out`` passes
+       its rest near 250 ms, then falls below it past the 300 ms record; a
+       second spurious event fires and ``cross`` stays high. LFP mode is
+       slower.
      - ``make powerup`` (``benches/records.toml``), outside CI
        (``review-R27``)
    * - R28

@@ -35,7 +35,12 @@ the design notes `doc/design_notes.rst`.
 
 The figures come from the clean-clone run of `.ci/run` on commit 99484d9
 (`signoff run` on `signoff/baftrack.toml` and `signoff/detectors.toml`), at the
-worst corner over tt, ss_cold and ff_hot unless the row says otherwise. Both
+worst corner over tt, ss_cold and ff_hot unless the row says otherwise.
+Gain, band and noise are taken from the source through 20 kOhm in series with
+1 nF (10 GOhm across it) on each input, the electrode model of
+`benches/frontend.sp`. From the `elec` and `ref` pins the gain is about 0.9 dB
+higher (the 1 nF against the 112 pF input capacitor). With a smaller electrode
+it is lower, about 3 dB lower with 200 pF. Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
@@ -176,10 +181,14 @@ slow and cold at high supply, and passives against transistors, from
 `benches/crossings.toml`) and writes `build/crossings/summary.txt`; its last
 results are in the design notes. `make powerup` records the channel's power-up
 at tt in both modes (`benches/records.toml`, outside CI) and writes
-`build/powerup/summary.txt`. Its last run, on the circuit of 914b364, gave
-251.5 ms until `amp_out` is within 5 mV of rest in spike mode (one spurious
-event on the way), and 58.8 mV still to go after 600 ms in LFP mode, where the
-co-simulated record took about 50 minutes. `make plots` renders both drawn detectors into
+`build/powerup/summary.txt`. Its settle time is the last time outside the
+5 mV band within the record, so it can't show what follows the record. Its last
+run was on the circuit of 914b364. In spike mode `amp_out` has not settled by
+the end of the 300 ms record. It passes through its rest level near 250 ms and
+then falls below it. One spurious event fires within the record and a second
+after it, and `cross` then stays high, so spikes start no event. Hold the
+sequencer in reset until `amp_out` has settled. In LFP mode 58.8 mV was still
+to go after 600 ms, where the co-simulated record took about 50 minutes. `make plots` renders both drawn detectors into
 `doc/img/`, and `make area` counts the undrawn blocks' area. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
 runs one bench at one corner.
 
