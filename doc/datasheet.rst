@@ -40,9 +40,16 @@ second rising clock edge after ``rst_n`` rises. A crossing before that edge
 starts no event.
 
 After any change of ``mode`` the sequencer blanks crossings for 1024 cycles
-(31 ms) with ``boost`` on. The amplifier has not settled when the blanking
-ends. After a change to LFP mode, ``amp_out`` is still far below its new rest,
-``cross`` stays high, and spikes start no event until it has settled.
+(31 ms) with ``boost`` on. After a change to spike mode ``amp_out`` is back
+within 5 mV of its rest inside the blanking. After a change to LFP mode the
+amplifier has not settled when the blanking ends: ``amp_out`` is still far
+below its new rest, ``cross`` stays high, and spikes start no event until it
+has settled. In a whole-channel run at tt (schematic with the extracted
+detectors, the sequencer's RTL co-simulated, ``vthr`` 4 mV under each mode's
+rest, a deck outside the project's benches) ``amp_out`` was 109 mV under its
+LFP rest when the blanking ended and rose by under 1 mV per ms, and an
+800 uV spike 35 ms after the change started no event. Back in spike mode it
+was within 5 mV of rest 2.4 ms after the change.
 
 Event timing
 ------------
@@ -209,8 +216,10 @@ Ports
      - electrode and reference electrode, capacitively coupled. Gain, band
        and noise are taken from the source through 20 kOhm in series with
        1 nF on each input. From the ``elec`` and ``ref`` pins the gain is
-       about 0.9 dB higher (the 1 nF against the 112 pF input capacitor).
-       With a smaller electrode it is lower, about 3 dB lower with 200 pF.
+       about 0.9 dB higher (the 1 nF against the 112 pF input capacitor),
+       41.02 dB at tt and 41.08 dB at ss_cold (``ac_spike`` with 1 F in
+       place of the 1 nF, schematic, outside the configuration). With a
+       smaller electrode it is lower, about 3 dB lower with 200 pF.
    * - ``amp_out``
      - analog out
      - amplifier output, non-inverting from ``elec``
@@ -404,11 +413,15 @@ gives the 1 kHz supply rejection with a drop of at most 3.8 mV from the
 filter's own gate current.
 
 After power-up (supplies from 0 in 100 us, reset released at 1.1 ms, tt,
-``make powerup``), in spike mode ``amp_out`` has not settled by the end of the
-300 ms record. It passes through its rest level near 250 ms and then falls
-below it. One spurious event fires within the record and a second after it,
-and ``cross`` then stays high, so spikes start no event. In LFP mode
-``amp_out`` is still 58.8 mV above rest 600 ms after power-up, and takes well
+spike mode, ``vthr`` 4 mV under rest) ``amp_out`` swings below its rest level
+in the first 20 ms, then comes down to it from above, crosses it near 295 ms
+and falls below it, to 36.6 mV under rest at 0.72 s. It is back within 5 mV
+of rest only at 1.16 s. A spurious event fires at 5.4 ms and a second at
+330 ms, and ``cross`` then stays high until 1.22 s, so spikes start no event
+until then. These figures come from the power-up deck of ``make powerup`` run
+to 1.25 s instead of its 300 ms record (``signoff sim``, schematic with the
+extracted detectors, circuit of 04d6a14). In LFP mode ``amp_out`` is still
+58.8 mV above rest 600 ms after power-up (``make powerup``), and takes well
 over a second. Hold the sequencer in reset until ``amp_out`` has settled.
 The pseudo-resistors have no fast settle: driving them hard on leaves the
 inputs at ``vref`` instead of their own level, and they climb back from there

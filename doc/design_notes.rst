@@ -121,6 +121,19 @@ Amplifier benches share one front end
    Signoff runs mismatch at tt only, so no row carries this, and it is not
    fixed.
 
+Gain from the pins above the band of ``gain_spike``
+   Every gain, band and noise figure is taken from the source through the
+   electrode model of ``benches/frontend.sp`` (20 kOhm in series with 1 nF,
+   10 GOhm across it), and the README and datasheet did not say so. The
+   1 nF divides against the 112 pF input capacitor, so from the ``elec`` and
+   ``ref`` pins the gain is higher: a copy of ``ac_spike`` with 1 F in place
+   of both 1 nF capacitors (``signoff sim`` outside the configuration,
+   schematic, circuit of 04d6a14) gave 41.02, 41.08 and 40.89 dB at 1 kHz at
+   tt, ss_cold and ff_hot, against 40.10, 40.07 and 40.05 dB with 1 nF. The
+   specification takes the gain through its electrode model, so the row is
+   met; the documents now name the electrode and give the gain from the
+   pins.
+
 LFP operating point lost
    The first bias bank switched its mode branches with series switches, which
    left the cascode drains with no DC path in LFP mode. The branches are now
@@ -813,22 +826,30 @@ Power-up record ends before the amplifier settles
    In spike mode the 300 ms record gave 251.5 ms, one event with no spike,
    and ``cross`` high for 15.7 ms in all, and the documents took 251.5 ms as
    the time to settle with a single spurious event. That was wrong: the
-   record ends too early to show what follows. ``amp_out`` passes through its
-   rest level near 250 ms and then falls below it. A longer run of the same
-   conditions, outside ``make powerup``, showed it still falling after the
-   record, a second spurious event, and ``cross`` then high, so that spikes
-   started no event until ``amp_out`` came back, about a second after
-   power-up. The cause of the fall below rest was not traced. The documents
-   now say that ``amp_out`` has not settled by the end of the record and that
+   record ends too early to show what follows. The same deck run to 1.25 s
+   (``signoff sim benches/records.toml powerup --corner tt`` with
+   ``--at record=1.25``, rest 0.62185 V from ``powerup_rest``, circuit of
+   04d6a14, 73 minutes on one thread, a copy of the deck that also writes
+   its waveform) printed ``settle_ms`` 1163.2,
+   ``events`` 2 and ``cross_high_ms`` 902.8, and its waveform shows the
+   rest: after a swing below rest in the first 20 ms (the first event)
+   ``amp_out`` comes down from above, enters the 5 mV band at 251 ms,
+   crosses rest at 294.7 ms, falls to 36.6 mV under rest at 0.72 s and is
+   back within 5 mV at 1.163 s. The events fire at 5.4 ms and 330 ms, and
+   ``cross`` is high from 328 ms to 1.215 s, so spikes start no event in that
+   time. A first correction of the documents said that ``amp_out`` passes
+   its rest near 250 ms, which the waveform does not bear out; that is where
+   it enters the band. The cause of the fall below rest was not traced. The
+   documents now say that ``amp_out`` has not settled by the end of the record and that
    the sequencer must be held in reset until it has; no fast settle is built
    (next entry, ``review-R27``). The input nodes start near 0 V and reach
    their level only through the pseudo-resistors, the input one with its
    113 pF. In LFP mode, where they conduct about 35 times less, ``amp_out``
    is still 58.8 mV above rest at the end of the 600 ms record and falls by
    0.52 mV in its last 10 ms, so the LFP-mode power-up takes well over a
-   second; no event fires there. The record was not made longer, because the
-   co-simulated clock holds the step to a few microseconds (600 ms took about
-   50 minutes).
+   second; no event fires there. The bench's records were not made longer,
+   because the co-simulated clock holds the step to a few microseconds
+   (600 ms in LFP mode took about 50 minutes, 1.25 s in spike mode 73).
 
 Pseudo-resistors driven hard on do not settle the amplifier fast
    A fast settle that pulls the pseudo-resistor bias ``ctl`` to ground in
@@ -857,15 +878,21 @@ Mode change stops a transient at ``iref``
 Blanking ends before the amplifier settles after a change to LFP mode
    The sequencer blanks crossings for 1024 cycles (31 ms) with ``boost`` on
    after any change of ``mode``, and the documents said that the amplifier
-   settles at its new corner within it. A whole-channel run at tt (analog
-   blocks as transistors, the sequencer's RTL co-simulated, outside signoff)
-   changed ``mode`` from spike to LFP mode at 1 ms and back at 40 ms, with
-   ``vthr`` 4 mV under each mode's own rest and an 800 uV test spike 35 ms
-   after each change. When the blanking ended after the change to LFP mode,
-   ``amp_out`` was still far below its LFP rest and ``cross`` was high, so
-   the spike in LFP mode started no event. The blanking is too short for the
-   amplifier's settling in LFP mode. Not fixed: the documents state the
-   behaviour and the case is listed under ``review-R27``.
+   settles at its new corner within it. A whole-channel run at tt (the
+   channel decks' harness with ``mode`` and ``vset`` switched by 10 ns steps,
+   schematic with the extracted detectors, the sequencer's RTL co-simulated,
+   a deck outside the project's benches, run with ``signoff sim``) changed
+   ``mode`` from spike to LFP mode at 1 ms and back at 40 ms, with ``vthr``
+   4 mV under each mode's own rest (0.62185 V and 0.63669 V from
+   ``powerup_rest``) and an 800 uV test spike 35 ms after each change. At
+   the change to LFP mode ``amp_out`` fell to 144 mV under its LFP rest. When
+   the blanking ended at 32.3 ms it was still 109 mV under it, rising by
+   under 1 mV per ms, with ``cross`` high, so the spike at 36 ms started no
+   event. Back in spike mode ``amp_out`` was within 5 mV of rest at 42.4 ms
+   and the spike at 75 ms gave its event (``valid`` at 77.0 ms): one event
+   for two spikes. The blanking is too short for the amplifier's settling in
+   LFP mode. Not fixed: the documents state the behaviour and the case is
+   listed under ``review-R27``.
 
 Channel runs stopped or found no event
    The first channel runs started from initial conditions with a threshold

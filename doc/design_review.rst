@@ -83,7 +83,8 @@ Plan findings
        counted at 1024 cycles, a crossing inside it starts no event). The
        amplifier fails: after a change to LFP mode ``amp_out`` is still far
        below its new rest when the blanking ends, ``cross`` stays high and
-       spikes start no event (listed under ``review-R27``)
+       spikes start no event (whole-channel run at tt, design notes; listed
+       under ``review-R27``)
    * - R8
      - The noise lines missed the second electrode resistor and the
        pseudo-resistors at 70 C.
@@ -440,12 +441,11 @@ is listed in ``signoff/pending`` under its own key.
        fires at 2.9 ms and ``cross`` then stays high. A mode change jumps
        ``amp_out`` by 212 mV.
      - start-up and mode change
-     - Not fixed; no fast settle is built. In spike mode ``amp_out`` passes
-       its rest near 250 ms, then falls below it past the 300 ms record; a
-       second spurious event fires and ``cross`` stays high. LFP mode is
-       slower.
-     - ``make powerup`` (``benches/records.toml``), outside CI
-       (``review-R27``)
+     - No fast settle is built. In spike mode ``amp_out`` crosses rest near
+       295 ms, falls to 36.6 mV under it at 0.72 s and is within 5 mV only
+       after 1.16 s; spurious events fire at 5.4 and 330 ms.
+     - ``make powerup`` (``benches/records.toml``), outside CI, and its
+       spike-mode deck run to 1.25 s (``review-R27``)
    * - R28
      - In spike mode a 0.5 mV, 20 Hz field potential reaches ``amp_out`` as
        about 6 mV and fires an event at a threshold 4 mV under rest. Supply

@@ -39,8 +39,12 @@ worst corner over tt, ss_cold and ff_hot unless the row says otherwise.
 Gain, band and noise are taken from the source through 20 kOhm in series with
 1 nF (10 GOhm across it) on each input, the electrode model of
 `benches/frontend.sp`. From the `elec` and `ref` pins the gain is about 0.9 dB
-higher (the 1 nF against the 112 pF input capacitor). With a smaller electrode
-it is lower, about 3 dB lower with 200 pF. Both
+higher (the 1 nF against the 112 pF input capacitor): 41.02 dB at tt,
+41.08 dB at ss_cold and 40.89 dB at ff_hot at 1 kHz, just over the 39 to 41 dB
+of `gain_spike` at the first two (a copy of `ac_spike` with 1 F in place of
+the electrode's 1 nF, schematic, run with `signoff sim` outside the
+configuration). With a smaller electrode it is lower, about 3 dB lower with
+200 pF (`gain_200p_db` of `ac_spike`). Both
 detectors are drawn, so every bench that holds them simulates their extracted
 netlists; the other blocks are schematics, and no row comes from the model,
 which is not built yet. In the whole-channel rows the sequencer runs as RTL
@@ -182,13 +186,18 @@ slow and cold at high supply, and passives against transistors, from
 results are in the design notes. `make powerup` records the channel's power-up
 at tt in both modes (`benches/records.toml`, outside CI) and writes
 `build/powerup/summary.txt`. Its settle time is the last time outside the
-5 mV band within the record, so it can't show what follows the record. Its last
-run was on the circuit of 914b364. In spike mode `amp_out` has not settled by
-the end of the 300 ms record. It passes through its rest level near 250 ms and
-then falls below it. One spurious event fires within the record and a second
-after it, and `cross` then stays high, so spikes start no event. Hold the
-sequencer in reset until `amp_out` has settled. In LFP mode 58.8 mV was still
-to go after 600 ms, where the co-simulated record took about 50 minutes. `make plots` renders both drawn detectors into
+5 mV band within the record, so it can't show what follows the record. In
+spike mode `amp_out` has not settled by the end of the 300 ms record. The same
+deck run to 1.25 s (`signoff sim benches/records.toml powerup --corner tt`
+with `--at spike_mode=1 --at rest_level=0.62185 --at record=1.25`, circuit of
+04d6a14, 73 minutes) shows `amp_out` swinging below its rest level in the
+first 20 ms, then coming down to it from above, crossing it near 295 ms and
+falling to 36.6 mV under it at 0.72 s; it is back within 5 mV only at 1.16 s. A
+spurious event fires at 5.4 ms and a second at 330 ms, and `cross` then stays
+high until 1.22 s, so spikes start no event until then. Hold the sequencer in
+reset until `amp_out` has settled. In LFP mode the last run, on the circuit of
+914b364, left 58.8 mV still to go after 600 ms, where the co-simulated record
+took about 50 minutes. `make plots` renders both drawn detectors into
 `doc/img/`, and `make area` counts the undrawn blocks' area. While you design, `signoff sim signoff/baftrack.toml BENCH --corner tt`
 runs one bench at one corner.
 
