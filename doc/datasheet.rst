@@ -40,16 +40,19 @@ second rising clock edge after ``rst_n`` rises. A crossing before that edge
 starts no event.
 
 After any change of ``mode`` the sequencer blanks crossings for 1024 cycles
-(31 ms) with ``boost`` on. After a change to spike mode ``amp_out`` is back
-within 5 mV of its rest inside the blanking. After a change to LFP mode the
-amplifier has not settled when the blanking ends: ``amp_out`` is still far
-below its new rest, ``cross`` stays high, and spikes start no event until it
-has settled. In a whole-channel run at tt (schematic with the extracted
-detectors, the sequencer's RTL co-simulated, ``vthr`` 4 mV under each mode's
-rest, a deck outside the project's benches) ``amp_out`` was 109 mV under its
-LFP rest when the blanking ended and rose by under 1 mV per ms, and an
-800 uV spike 35 ms after the change started no event. Back in spike mode it
-was within 5 mV of rest 2.4 ms after the change.
+(31 ms) with ``boost`` on. After a change to spike mode ``amp_out`` comes back
+near its rest inside the blanking, but not always above a threshold 4 mV under
+rest. At ff_hot it can stay just under such a threshold after the blanking
+ends. ``cross`` then stays high, and the first spike after the blanking loses
+its trough and peak (see "Masking after a large spike"), a case that fails.
+After a change to LFP mode the amplifier has not settled when the blanking
+ends: ``amp_out`` is still far below its new rest, ``cross`` stays high, and
+spikes start no event until it has settled. In a whole-channel run at tt
+(schematic with the extracted detectors, the sequencer's RTL co-simulated,
+``vthr`` 4 mV under each mode's rest, a deck outside the project's benches)
+``amp_out`` was 109 mV under its LFP rest when the blanking ended and rose by
+under 1 mV per ms, and an 800 uV spike 35 ms after the change started no event.
+Back in spike mode it was within 5 mV of rest 2.4 ms after the change.
 
 Event timing
 ------------

@@ -894,6 +894,22 @@ Blanking ends before the amplifier settles after a change to LFP mode
    LFP mode. Not fixed: the documents state the behaviour and the case is
    listed under ``review-R27``.
 
+First spike after a return to spike mode loses its trough and peak at ff_hot
+   The datasheet said that after a change to spike mode ``amp_out`` is back
+   within 5 mV of its rest inside the blanking. That came from the mode-change
+   run above at tt, and it did not say whether ``amp_out`` is back above a
+   threshold 4 mV under rest, the threshold used throughout the datasheet. At
+   ff_hot ``amp_out`` comes back near its spike-mode rest but can stay just
+   under such a threshold after the blanking ends. ``cross`` then stays high,
+   the first spike after the blanking starts no event of its own, and its
+   event starts at the next rising edge of ``cross``, after the spike's trough
+   and peak, so the held peak-to-trough is far under the spike's (the masking
+   the datasheet describes under "Masking after a large spike"). The project's
+   mode-change deck was run at tt only, so no figure for ff_hot here comes from
+   the project's runs. Not fixed: no fast settle after a change of mode is
+   built. The datasheet now says that the case fails, and it is listed under
+   ``review-R27``.
+
 Channel runs stopped or found no event
    The first channel runs started from initial conditions with a threshold
    fixed from the tt operating point of ``ac_spike``. ``amp_out`` settled

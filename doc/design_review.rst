@@ -83,8 +83,10 @@ Plan findings
        counted at 1024 cycles, a crossing inside it starts no event). The
        amplifier fails: after a change to LFP mode ``amp_out`` is still far
        below its new rest when the blanking ends, ``cross`` stays high and
-       spikes start no event (whole-channel run at tt, design notes; listed
-       under ``review-R27``)
+       spikes start no event (whole-channel run at tt, design notes); after a
+       return to spike mode at ff_hot ``amp_out`` can stay under a threshold
+       4 mV under rest after the blanking, and the first spike then loses its
+       trough and peak, a case that fails (both listed under ``review-R27``)
    * - R8
      - The noise lines missed the second electrode resistor and the
        pseudo-resistors at 70 C.
