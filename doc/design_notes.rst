@@ -820,36 +820,35 @@ LFP-mode operating point lost in some mismatch seeds
 
 Power-up record ends before the amplifier settles
    ``make powerup`` ramps both supplies and the reference current from 0 in
-   100 us and releases reset at 1.1 ms, with the sequencer co-simulated and
-   the threshold 4 mV under the rest level of the same corner and mode (tt).
-   Its settle time is the last time outside the 5 mV band within the record.
-   In spike mode the 300 ms record gave 251.5 ms, one event with no spike,
-   and ``cross`` high for 15.7 ms in all, and the documents took 251.5 ms as
-   the time to settle with a single spurious event. That was wrong: the
-   record ends too early to show what follows. The same deck run to 1.25 s
-   (``signoff sim benches/records.toml powerup --corner tt`` with
-   ``--at record=1.25``, rest 0.62185 V from ``powerup_rest``, circuit of
-   04d6a14, 73 minutes on one thread, a copy of the deck that also writes
-   its waveform) printed ``settle_ms`` 1163.2,
-   ``events`` 2 and ``cross_high_ms`` 902.8, and its waveform shows the
-   rest: after a swing below rest in the first 20 ms (the first event)
-   ``amp_out`` comes down from above, enters the 5 mV band at 251 ms,
-   crosses rest at 294.7 ms, falls to 36.6 mV under rest at 0.72 s and is
-   back within 5 mV at 1.163 s. The events fire at 5.4 ms and 330 ms, and
+   100 us and releases reset at 1.1 ms, with the sequencer co-simulated and the
+   threshold 4 mV under the rest level of the same corner and mode (tt). Its
+   settle time is the last time outside the 5 mV band within the record. In
+   spike mode the 300 ms record gave 251.5 ms, one event with no spike, and
+   ``cross`` high for 15.7 ms in all, and the documents took 251.5 ms as the
+   time to settle with a single spurious event. That was wrong: the record ends
+   too early to show what follows. The same deck run to 1.25 s (``signoff sim
+   benches/records.toml powerup --corner tt`` with ``--at record=1.25``, rest
+   0.62185 V from ``powerup_rest``, circuit of 04d6a14, 73 minutes on one
+   thread, a copy of the deck that also writes its waveform) printed
+   ``settle_ms`` 1163.2, ``events`` 2 and ``cross_high_ms`` 902.8, and its
+   waveform shows the rest: after a swing below rest in the first 20 ms (the
+   first event) ``amp_out`` comes down from above, enters the 5 mV band at
+   251 ms, crosses rest at 294.7 ms, falls to 36.6 mV under rest at 0.72 s and
+   is back within 5 mV at 1.163 s. The events fire at 5.4 ms and 330 ms, and
    ``cross`` is high from 328 ms to 1.215 s, so spikes start no event in that
-   time. A first correction of the documents said that ``amp_out`` passes
-   its rest near 250 ms, which the waveform does not bear out; that is where
-   it enters the band. The cause of the fall below rest was not traced. The
-   documents now say that ``amp_out`` has not settled by the end of the record and that
-   the sequencer must be held in reset until it has; no fast settle is built
-   (next entry, ``review-R27``). The input nodes start near 0 V and reach
+   time. A first correction of the documents said that ``amp_out`` passes its
+   rest near 250 ms, which the waveform does not bear out; that is where it
+   enters the band. The cause of the fall below rest was not traced. The
+   documents now say that ``amp_out`` has not settled by the end of the record
+   and that the sequencer must be held in reset until it has; no fast settle is
+   built (next entry, ``review-R27``). The input nodes start near 0 V and reach
    their level only through the pseudo-resistors, the input one with its
-   113 pF. In LFP mode, where they conduct about 35 times less, ``amp_out``
-   is still 58.8 mV above rest at the end of the 600 ms record and falls by
+   113 pF. In LFP mode, where they conduct about 35 times less, ``amp_out`` is
+   still 58.8 mV above rest at the end of the 600 ms record and falls by
    0.52 mV in its last 10 ms, so the LFP-mode power-up takes well over a
    second; no event fires there. The bench's records were not made longer,
-   because the co-simulated clock holds the step to a few microseconds
-   (600 ms in LFP mode took about 50 minutes, 1.25 s in spike mode 73).
+   because the co-simulated clock holds the step to a few microseconds (600 ms
+   in LFP mode took about 50 minutes, 1.25 s in spike mode 73).
 
 Pseudo-resistors driven hard on do not settle the amplifier fast
    A fast settle that pulls the pseudo-resistor bias ``ctl`` to ground in
